@@ -1,0 +1,38 @@
+# Doowell channel build
+
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+KIT_SC := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+PYTHON ?= python3
+
+CELLS := sampler bias follower strongarm phasegen alarm
+SIM_NETLISTS := $(CELLS:%=build/sim/%.spice)
+LVS_NETLISTS := $(CELLS:%=build/lvs/%.spice)
+KIT_CELLS := sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__inv_1
+
+XSCHEM = mkdir -p "$$HOME/.xschem" && xschem --rcfile $(XSCHEMRC) -n -s -q -x
+
+.PHONY: all netlists cosim test channel clean
+all: netlists build/lib/kitcells.spice cosim
+
+netlists: $(SIM_NETLISTS) $(LVS_NETLISTS)
+
+# NETLISTS
+# The simulation netlist keeps the estimated wire loads, the LVS netlist drops them (lvs_ignore).
+build/sim/%.spice: cells/%.sch
+	@mkdir -p build/sim
+	$(XSCHEM) --tcl 'set undo_type memory; set top_is_subckt 1' -o build/sim -N $*.spice $<
+	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
+
+build/lvs/%.spice: cells/%.sch
+	@mkdir -p build/lvs
+	$(XSCHEM) --tcl 'set undo_type memory; set top_is_subckt 1; set lvs_ignore 1; set lvs_netlist 1' -o build/lvs -N $*.spice $<
+	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
+
+# KIT CELLS FOR THE BENCH FIXTURES
+build/lib/kitcells.spice: $(KIT_SC) scripts/kit_cells.py
+	@mkdir -p build/lib
+	$(PYTHON) scripts/kit_cells.py $(KIT_SC) $(KIT_CELLS) > $@
+
+clean:
+	rm -rf build

@@ -1,0 +1,49 @@
+Doowell channel with the calibrator in the loop
+
+.include build/lib/kitcells.spice
+.include benches/lib/fixtures.spice
+.include benches/lib/calibrator.spice
+.include spice/channel.spice
+
+.model calibrator_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/calibrator.vvp"]
+
+* SCHEDULE
+* Reset for four cycles, calibration within 65 cycles of release, 100 idle cycles,
+* an 80 uA strike of 10 ns, then EN low for ten cycles and 40 cycles awake.
+.param tper=25n tfirst=5n trel=111n tidle=1755n tstrike=4262.5n tenlow=4362.5n tenhigh=4612.5n tstop=5612.5n
+.param strike=80u width=10n
+
+* SUPPLIES
+Vdd VDD 0 {vdd}
+Vddf VDDF 0 {vdd}
+
+* STIMULUS
+Vclk CLKS 0 PULSE(0 {vdd} {tfirst-25p} 50p 50p {tper/2-50p} {tper})
+Xclk CLKS CLK VDDF 0 driver
+Vrst RSTS 0 PWL(0 0 {trel} 0 {trel+50p} {vdd})
+Xrst RSTS RST_N VDDF 0 driver
+Ven ENS 0 PWL(0 {vdd} {tenlow} {vdd} {tenlow+50p} 0 {tenhigh} 0 {tenhigh+50p} {vdd})
+Xen ENS EN VDDF 0 driver
+Xsink IBIAS VDDF 0 biassink ibias=2u
+Xwell WELL VDDF 0 wellmodel amp={strike} t0={tstrike} width={width}
+
+* CHANNEL AND CALIBRATOR
+Xch VDD 0 WELL IBIAS EN CLK TRIMA4 TRIMA3 TRIMA2 TRIMA1 TRIMA0 TRIMB4 TRIMB3 TRIMB2 TRIMB1 TRIMB0
++ CLR TRIPA TRIPB ALARM channel
+Xcal VDDF 0 CLK RST_N EN TRIPA TRIPB TRIMA4 TRIMA3 TRIMA2 TRIMA1 TRIMA0 TRIMB4 TRIMB3 TRIMB2 TRIMB1 TRIMB0
++ CLR CAL_DONE CAL_ERR calibrator
+Xla TRIPA VDDF 0 load
+Xlb TRIPB VDDF 0 load
+Xlal ALARM VDDF 0 load
+
+.save v(clk) v(rst_n) v(en) v(tripa) v(tripb) v(alarm) v(clr) v(cal_done) v(cal_err) v(well)
++ v(xch.inw) v(xch.inr) i(vdd)
+.tran 20p {tstop}
+
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata channel.dat v(clk) v(rst_n) v(en) v(tripa) v(tripb) v(alarm) v(clr) v(cal_done) v(cal_err) v(well) v(xch.inw) v(xch.inr) i(vdd)
+.endc
+.end

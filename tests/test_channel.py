@@ -1,0 +1,90 @@
+import numpy as np
+import pytest
+
+from doowell import channel
+from doowell.results import ResultError, read_wrdata
+
+VDD = 1.8
+PLAN = channel.schedule()
+T = PLAN["tper"]
+
+
+def square(time, edges, start=0):
+    """A logic waveform that toggles at each edge time, with 50 ps edges."""
+    level = np.full_like(time, float(start))
+    for index, edge in enumerate(sorted(edges)):
+        target = float((start + index + 1) % 2)
+        share = np.clip((time - edge) / 50e-12, 0, 1)
+        level = np.where(time >= edge, level * (1 - share) + target * share, level)
+    return level * VDD
+
+
+def scenario(**change):
+    time = np.arange(0, PLAN["tstop"], 0.1e-9)
+    done = PLAN["trel"] + 45.3 * T
+    wake = PLAN["tenhigh"] + 8.2 * T
+    edges = {
+        "v(rst_n)": ([PLAN["trel"]], 0),
+        "v(en)": ([PLAN["tenlow"], PLAN["tenhigh"]], 1),
+        "v(tripa)": ([], 0),
+        "v(tripb)": ([], 0),
+        "v(alarm)": ([PLAN["tstrike"] + 1.2 * T, PLAN["tenlow"] + 0.6 * T], 0),
+        "v(clr)": ([done, PLAN["tenlow"] + 0.5 * T, wake], 1),
+        "v(cal_done)": ([done], 0),
+        "v(cal_err)": ([], 0),
+    }
+    edges.update(change)
+    columns = {"time": time}
+    for name, (times, start) in edges.items():
+        columns[name] = square(time, times, start)
+    columns["v(xch.inw)"] = np.full_like(time, 0.7)
+    columns["v(xch.inr)"] = np.full_like(time, 0.69)
+    columns["i(vdd)"] = np.full_like(time, -20e-6)
+    return columns
+
+
+def test_a_working_channel():
+    out = channel.figures(scenario(), PLAN, VDD)
+    assert out["works"] == 1
+    assert out["cal_cycles"] == pytest.approx(45.3, abs=0.01)
+    assert out["idle_alarms"] == 0
+    assert out["power_uw"] == pytest.approx(36.0, rel=1e-3)
+    assert out["strike_latency_cycles"] == pytest.approx(1.2, abs=0.01)
+    assert out["wake_alarms"] == 0
+
+
+def test_an_idle_trip_is_an_alarm():
+    trip = PLAN["tidle"] + 40 * T + 1e-9
+    out = channel.figures(scenario(**{"v(tripb)": ([trip + T / 2, trip + 1.5 * T], 0)}), PLAN, VDD)
+    assert out["idle_alarms"] == 1
+    assert out["works"] == 0
+
+
+def test_a_late_or_early_alarm_fails():
+    late = scenario(**{"v(alarm)": ([PLAN["tstrike"] + 2.5 * T, PLAN["tenlow"] + 0.6 * T], 0)})
+    assert channel.figures(late, PLAN, VDD)["works"] == 0
+    early = scenario(**{"v(alarm)": ([PLAN["tstrike"] - T, PLAN["tenlow"] + 0.6 * T], 0)})
+    assert channel.figures(early, PLAN, VDD)["works"] == 0
+
+
+def test_calibration_error_or_none_fails():
+    error = scenario(**{"v(cal_err)": ([PLAN["trel"] + 45.3 * T], 0)})
+    assert channel.figures(error, PLAN, VDD)["works"] == 0
+    never = scenario(**{"v(cal_done)": ([], 0)})
+    out = channel.figures(never, PLAN, VDD)
+    assert out["works"] == 0
+    assert out["cal_cycles"] > 64
+
+
+def test_an_alarm_on_waking_is_counted():
+    wake = PLAN["tenhigh"] + 8.2 * T
+    out = channel.figures(scenario(**{"v(alarm)": ([PLAN["tstrike"] + 1.2 * T, PLAN["tenlow"] + 0.6 * T, wake + 3 * T], 0)}), PLAN, VDD)
+    assert out["wake_alarms"] == 1
+    stuck = scenario(**{"v(clr)": ([PLAN["trel"] + 45.3 * T, PLAN["tenlow"] + 0.5 * T], 1)})
+    assert channel.figures(stuck, PLAN, VDD)["wake_alarms"] == 1
+
+
+def test_missing_waveform_fails(tmp_path):
+    (tmp_path / "channel.dat").write_text(" time v(clk)\n 0 0\n 1e-9 1.8\n 2e-9 0\n")
+    with pytest.raises(ResultError):
+        read_wrdata(tmp_path / "channel.dat", channel.VECTORS)

@@ -1,0 +1,98 @@
+import numpy as np
+import pytest
+
+from doowell import signals
+from doowell.signals import MeasurementError
+
+
+def ramp():
+    time = np.linspace(0.0, 10e-9, 101)
+    return time, time * 1e8  # 0 to 1 V
+
+
+def test_crossing_of_a_ramp_and_its_edge():
+    time, value = ramp()
+    assert signals.first_crossing(time, value, 0.25) == pytest.approx(2.5e-9)
+    assert signals.first_crossing(time, value, 0.25, edge="fall") is None
+    assert signals.first_crossing(time[::-1] * -1 + 10e-9, value[::-1] * 1.0, 0.25, edge="fall") == pytest.approx(7.5e-9)
+
+
+def test_crossing_after_a_time():
+    time = np.linspace(0, 4, 401)
+    value = np.sin(2 * np.pi * time / 2)
+    assert signals.first_crossing(time, value, 0.0, "rise", after=0.5) == pytest.approx(2.0, abs=1e-9)
+
+
+def test_garbled_waveforms_fail():
+    with pytest.raises(MeasurementError):
+        signals.crossings([0, 1, 2], [0, 1], 0.5)
+    with pytest.raises(MeasurementError):
+        signals.crossings([0, 1, 2], [0, np.nan, 1], 0.5)
+    with pytest.raises(MeasurementError):
+        signals.crossings([0, 2, 1], [0, 1, 2], 0.5)
+    with pytest.raises(MeasurementError):
+        signals.crossings([0, 1], [0, 1], 0.5, edge="up")
+
+
+def test_logic_levels_and_undecided():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    value = np.array([0.0, 1.8, 1.8, 0.9])
+    assert list(signals.logic(time, value, [0.0, 1.5], 1.8)) == [False, True]
+    with pytest.raises(MeasurementError):
+        signals.logic(time, value, [3.0], 1.8)
+    with pytest.raises(MeasurementError):
+        signals.logic(time, value, [4.0], 1.8)
+
+
+def test_average_of_a_known_waveform():
+    time = np.array([0.0, 1.0, 1.0 + 1e-12, 3.0])
+    value = np.array([2.0, 2.0, 4.0, 4.0])
+    assert signals.average(time, value, 0.0, 3.0) == pytest.approx(10.0 / 3, rel=1e-6)
+    assert signals.average(time, value, 2.0, 3.0) == pytest.approx(4.0)
+    with pytest.raises(MeasurementError):
+        signals.average(time, value, 2.0, 5.0)
+
+
+def test_trim_search_gives_the_calibrator_code():
+    trips = [code <= 12 for code in range(31, -1, -1)]
+    assert signals.trim_search(trips) == (20, 12, False)
+    assert signals.trim_search([False] * 32) == (8, None, True)
+    assert signals.trim_search([code <= 25 for code in range(31, -1, -1)]) == (31, 25, True)
+    assert signals.trim_search([code <= 23 for code in range(31, -1, -1)]) == (31, 23, False)
+    with pytest.raises(MeasurementError):
+        signals.trim_search([True] * 31)
+
+
+def test_staircase_threshold():
+    times = np.arange(10.0)
+    well = 0.010 + 0.002 * times
+    trips = well > 0.0245
+    assert signals.staircase_threshold(times, well, trips) == pytest.approx(0.025)
+    with pytest.raises(MeasurementError):
+        signals.staircase_threshold(times, well, np.zeros(10, bool))
+    with pytest.raises(MeasurementError):
+        signals.staircase_threshold(times, well, np.ones(10, bool))
+    with pytest.raises(MeasurementError):
+        signals.staircase_threshold(times, well[::-1], trips)
+
+
+def test_worst_in_both_orders():
+    assert signals.worst({"a": 1.0, "b": 3.0}) == ("b", 3.0)
+    assert signals.worst({"b": 3.0, "a": 1.0}) == ("b", 3.0)
+    assert signals.worst({"a": 1.0, "b": 3.0}, key=min) == ("a", 1.0)
+    with pytest.raises(MeasurementError):
+        signals.worst({})
+
+
+def test_bisection_finds_a_known_threshold():
+    assert signals.bisect(lambda amp: amp >= 27.3, 0.0, 80.0, 10) == pytest.approx(27.3, abs=0.1)
+    assert signals.bisect(lambda amp: amp >= 27.3, 0.0, 80.0, 6) >= 27.3
+    with pytest.raises(MeasurementError):
+        signals.bisect(lambda amp: False, 0.0, 80.0, 6)
+
+
+def test_slope_sign_and_size():
+    assert signals.slope([0, 1, 2], [0.0, -6.5, -13.0]) == pytest.approx(-6.5)
+    assert signals.slope([2, 1, 0], [13.0, 6.5, 0.0]) == pytest.approx(6.5)
+    with pytest.raises(MeasurementError):
+        signals.slope([1, 1], [0, 1])
