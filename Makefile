@@ -34,5 +34,16 @@ build/lib/kitcells.spice: $(KIT_SC) scripts/kit_cells.py
 	@mkdir -p build/lib
 	$(PYTHON) scripts/kit_cells.py $(KIT_SC) $(KIT_CELLS) > $@
 
+# CALIBRATOR FOR D_COSIM
+# ivlng drives the first root module it finds, so the wrapper is named as the only root.
+IVERILOG ?= iverilog
+COSIM_SOURCES := rtl/calibrator_cosim.sv rtl/calibrator.sv
+
+cosim: build/cosim/calibrator.vvp
+
+build/cosim/calibrator.vvp: $(COSIM_SOURCES)
+	@mkdir -p build/cosim
+	$(IVERILOG) -g2012 -s calibrator_cosim -o $@ $(COSIM_SOURCES)
+
 clean:
 	rm -rf build

@@ -5,7 +5,7 @@ Doowell channel with the calibrator in the loop
 .include benches/lib/calibrator.spice
 .include spice/channel.spice
 
-.model calibrator_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/calibrator.vvp"]
+.model calibrator_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/calibrator.vvp"] delay=100p
 
 * SCHEDULE
 * Reset for four cycles, calibration within 65 cycles of release, 100 idle cycles,

@@ -1,0 +1,260 @@
+`timescale 1ns/1ps
+
+module calibrator_tb;
+
+    localparam real PERIOD = 25.0;
+    localparam int LIMIT_CYCLES = 64;
+    localparam int SETTLE = 8;
+    localparam int NEVER = -1;
+
+    logic       CLK = 1'b0;
+    logic       RST_N = 1'b0;
+    logic       EN = 1'b1;
+    logic       TRIPA = 1'b0;
+    logic       TRIPB = 1'b0;
+    logic [4:0] TRIMA, TRIMB;
+    logic       CLR, CAL_DONE, CAL_ERR;
+
+    int failures = 0;
+    int cycles = 0;
+    bit reset_seen = 1'b0;
+
+    calibrator dut (.*);
+
+    always #(PERIOD / 2) CLK = ~CLK;
+
+    // LATCH MODELS
+    // A latch trips when its code is at or below its trip code. A strike adds false
+    // trips to the first decisions made at the strike code.
+    int trip_code_a = NEVER, trip_code_b = NEVER;
+    int strike_code_a = NEVER, strike_code_b = NEVER;
+    int strike_length_a = 0, strike_length_b = 0;  // decisions
+    logic decision_a, decision_b;
+
+    always @(posedge CLK) begin
+        if (EN) begin
+            decision_a = (int'(TRIMA) <= trip_code_a);
+            if (int'(TRIMA) == strike_code_a && strike_length_a > 0) begin
+                decision_a = 1'b1;
+                strike_length_a--;
+            end
+            TRIPA <= #2 decision_a;
+        end
+    end
+
+    always @(negedge CLK) begin
+        if (EN) begin
+            decision_b = (int'(TRIMB) <= trip_code_b);
+            if (int'(TRIMB) == strike_code_b && strike_length_b > 0) begin
+                decision_b = 1'b1;
+                strike_length_b--;
+            end
+            TRIPB <= #2 decision_b;
+        end
+    end
+
+    // MONITORS
+    // Outputs must be known once both clock edges have passed in reset, and CLR must stay
+    // high until CAL_DONE. RST_N starts low with no edge, so the falling-edge flops wait for
+    // their first clock.
+    always @(negedge CLK) if (!RST_N) reset_seen = 1'b1;
+
+    always @(CLK) begin
+        #1;
+        // Icarus gets $isunknown wrong inside a condition, so the X test is an XOR reduction.
+        if (reset_seen && (^{TRIMA, TRIMB, CLR, CAL_DONE, CAL_ERR}) === 1'bx) begin
+            $display("X on outputs at %0t: TRIMA=%b TRIMB=%b CLR=%b CAL_DONE=%b CAL_ERR=%b",
+                     $time, TRIMA, TRIMB, CLR, CAL_DONE, CAL_ERR);
+            failures++;
+        end
+        if (RST_N && !CAL_DONE && !CLR) begin
+            $display("CLR low before CAL_DONE at %0t", $time);
+            failures++;
+        end
+    end
+
+    // Every code change during a search is one step down, except the final guard step
+    // (8 up, or 31 at the top).
+    int bad_steps = 0;
+    logic [4:0] last_a = 5'd31, last_b = 5'd31;
+
+    always @(TRIMA) begin
+        if (RST_N && EN && !CAL_DONE && TRIMA != last_a - 5'd1 && TRIMA != last_a + 5'd8
+            && TRIMA != 5'd31)
+            bad_steps++;
+        last_a = TRIMA;
+    end
+
+    always @(TRIMB) begin
+        if (RST_N && EN && !CAL_DONE && TRIMB != last_b - 5'd1 && TRIMB != last_b + 5'd8
+            && TRIMB != 5'd31)
+            bad_steps++;
+        last_b = TRIMB;
+    end
+
+    always @(posedge CLK) cycles++;
+
+    // HELPERS
+    task automatic check(input string name, input bit ok, input string detail);
+        $display("%-12s %s  %s", name, ok ? "pass" : "FAIL", detail);
+        if (!ok)
+            failures++;
+    endtask
+
+    function automatic string outputs();
+        return $sformatf("TRIMA=%0d TRIMB=%0d CLR=%b CAL_DONE=%b CAL_ERR=%b cycles=%0d",
+                         TRIMA, TRIMB, CLR, CAL_DONE, CAL_ERR, cycles);
+    endfunction
+
+    // Reset for four cycles, then release away from the clock edges.
+    task automatic reset_and_release();
+        @(posedge CLK);
+        #3 RST_N = 1'b0;
+        repeat (4) @(posedge CLK);
+        #5 RST_N = 1'b1;
+        cycles = 0;
+        bad_steps = 0;
+        last_a = 5'd31;
+        last_b = 5'd31;
+    endtask
+
+    task automatic wait_done();
+        while (!CAL_DONE && cycles < 100)
+            @(posedge CLK);
+        #1;
+    endtask
+
+    task automatic set_latches(input int trip_a, input int trip_b);
+        trip_code_a = trip_a;
+        trip_code_b = trip_b;
+        strike_code_a = NEVER;
+        strike_code_b = NEVER;
+        strike_length_a = 0;
+        strike_length_b = 0;
+    endtask
+
+    task automatic set_strike(input int code, input int length);
+        strike_code_a = code;
+        strike_code_b = code;
+        strike_length_a = length;
+        strike_length_b = length;
+    endtask
+
+    task automatic expect_result(input string name, input int code_a, input int code_b,
+                                 input bit error);
+        check(name,
+              CAL_DONE && !CLR && TRIMA == code_a && TRIMB == code_b && CAL_ERR == error
+              && cycles <= LIMIT_CYCLES && bad_steps == 0,
+              $sformatf("%s bad_steps=%0d", outputs(), bad_steps));
+    endtask
+
+    // CASES
+    initial begin
+        int clr_cycles;
+        logic [4:0] kept_a, kept_b;
+        bit kept;
+
+        // Normal search
+        set_latches(12, 9);
+        reset_and_release();
+        wait_done();
+        expect_result("normal", 20, 17, 1'b0);
+
+        // One false trip on each latch during the search
+        set_latches(12, 9);
+        set_strike(22, 1);
+        reset_and_release();
+        wait_done();
+        expect_result("false_trip", 20, 17, 1'b0);
+
+        // A strike over four decisions ends before the confirming read
+        set_latches(12, 9);
+        set_strike(22, 4);
+        reset_and_release();
+        wait_done();
+        expect_result("long_strike", 20, 17, 1'b0);
+
+        // No trip down to code 0
+        set_latches(NEVER, 9);
+        reset_and_release();
+        wait_done();
+        expect_result("no_trip", 8, 17, 1'b1);
+
+        // Trip above the guard limit
+        set_latches(12, 26);
+        reset_and_release();
+        wait_done();
+        expect_result("trip_high", 20, 31, 1'b1);
+
+        // Last code that fits the guard, and the first that does not
+        set_latches(23, 24);
+        reset_and_release();
+        wait_done();
+        expect_result("guard_limit", 31, 31, 1'b1);
+        set_latches(23, 23);
+        reset_and_release();
+        wait_done();
+        expect_result("guard_fit", 31, 31, 1'b0);
+
+        // Longest search, both latches trip only at code 0
+        set_latches(0, 0);
+        reset_and_release();
+        wait_done();
+        expect_result("longest", 8, 8, 1'b0);
+
+        // EN cycled low and high after calibration
+        set_latches(12, 9);
+        reset_and_release();
+        wait_done();
+        kept_a = TRIMA;
+        kept_b = TRIMB;
+        @(negedge CLK);
+        #4 EN = 1'b0;
+        #1 kept = CLR && CAL_DONE;
+        repeat (5) @(posedge CLK);
+        kept = kept && CLR && CAL_DONE && TRIMA == kept_a && TRIMB == kept_b;
+        #4 EN = 1'b1;
+        clr_cycles = 0;
+        while (CLR && clr_cycles < 40) begin
+            @(posedge CLK);
+            #1;
+            clr_cycles++;
+            kept = kept && TRIMA == kept_a && TRIMB == kept_b && CAL_DONE;
+        end
+        check("en_cycle", kept && !CLR && clr_cycles >= SETTLE && clr_cycles <= SETTLE + 1,
+              $sformatf("%s clr_cycles=%0d", outputs(), clr_cycles));
+
+        // EN dropped during the search restarts it from code 31
+        set_latches(12, 9);
+        reset_and_release();
+        repeat (25) @(posedge CLK);
+        #4 EN = 1'b0;
+        repeat (2) @(posedge CLK);
+        #1 kept = CLR && !CAL_DONE && TRIMA == 31 && TRIMB == 31;
+        repeat (2) @(posedge CLK);
+        #4 EN = 1'b1;
+        cycles = 0;
+        bad_steps = 0;
+        wait_done();
+        check("en_restart", kept && CAL_DONE && !CLR && TRIMA == 20 && TRIMB == 17 && !CAL_ERR
+              && cycles <= LIMIT_CYCLES, outputs());
+
+        // Reset during the search
+        set_latches(12, 9);
+        reset_and_release();
+        repeat (25) @(posedge CLK);
+        #4 RST_N = 1'b0;
+        #1 kept = TRIMA == 31 && TRIMB == 31 && CLR && !CAL_DONE && !CAL_ERR;
+        repeat (4) @(posedge CLK);
+        #5 RST_N = 1'b1;
+        cycles = 0;
+        bad_steps = 0;
+        wait_done();
+        check("reset_mid", kept && CAL_DONE && !CLR && TRIMA == 20 && TRIMB == 17 && !CAL_ERR
+              && cycles <= LIMIT_CYCLES, outputs());
+
+        $display("failures = %0d", failures);
+        $finish;
+    end
+
+endmodule
