@@ -47,3 +47,10 @@ build/cosim/calibrator.vvp: $(COSIM_SOURCES)
 
 clean:
 	rm -rf build
+
+# TESTS AND THE MAIN RUN
+test: build/cosim/calibrator.vvp
+	$(PYTHON) -m pytest -q tests
+
+channel: all
+	signoff sim signoff/doowell.toml channel --corner tt

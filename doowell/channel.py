@@ -42,6 +42,8 @@ def figures(columns, plan, vdd):
     out = {}
 
     # CALIBRATION
+    # A co-simulation that failed to load leaves every output low, so CLR must be high in reset.
+    held_in_reset = level("v(clr)", plan["trel"] - period / 2)
     done = signals.first_crossing(time, columns["v(cal_done)"], vdd / 2, "rise", after=plan["trel"])
     calibrated = done is not None and done < plan["tidle"]
     error = calibrated and level("v(cal_err)", done + period / 4)
@@ -78,7 +80,7 @@ def figures(columns, plan, vdd):
     difference = columns["v(xch.inw)"][window] - columns["v(xch.inr)"][window]
     out["cal_input_spread_mv"] = float(np.ptp(difference) * 1e3)
 
-    out["works"] = int(calibrated and not error and out["idle_alarms"] == 0 and caught)
+    out["works"] = int(held_in_reset and calibrated and not error and out["idle_alarms"] == 0 and caught)
     return out
 
 

@@ -88,3 +88,8 @@ def test_missing_waveform_fails(tmp_path):
     (tmp_path / "channel.dat").write_text(" time v(clk)\n 0 0\n 1e-9 1.8\n 2e-9 0\n")
     with pytest.raises(ResultError):
         read_wrdata(tmp_path / "channel.dat", channel.VECTORS)
+
+
+def test_clear_low_in_reset_fails():
+    dead = scenario(**{"v(clr)": ([PLAN["trel"] + 45.3 * T, PLAN["tenlow"] + 0.5 * T, PLAN["tenhigh"] + 8.2 * T], 0)})
+    assert channel.figures(dead, PLAN, VDD)["works"] == 0

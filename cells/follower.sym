@@ -1,0 +1,36 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+B 5 -102.5 7.5 -97.5 12.5 {name=VDD dir=inout}
+B 5 -102.5 27.5 -97.5 32.5 {name=VSS dir=inout}
+B 5 -102.5 47.5 -97.5 52.5 {name=VBP dir=in}
+B 5 -102.5 67.5 -97.5 72.5 {name=VBPC dir=in}
+B 5 -102.5 87.5 -97.5 92.5 {name=EN dir=in}
+B 5 -102.5 107.5 -97.5 112.5 {name=IN dir=in}
+B 5 97.5 7.5 102.5 12.5 {name=OUT dir=out}
+L 4 -80 -10 80 -10 {}
+L 4 80 -10 80 130 {}
+L 4 80 130 -80 130 {}
+L 4 -80 130 -80 -10 {}
+L 4 -100 10 -80 10 {}
+T {VDD} -75 4 0 0 0.2 0.2 {}
+L 4 -100 30 -80 30 {}
+T {VSS} -75 24 0 0 0.2 0.2 {}
+L 4 -100 50 -80 50 {}
+T {VBP} -75 44 0 0 0.2 0.2 {}
+L 4 -100 70 -80 70 {}
+T {VBPC} -75 64 0 0 0.2 0.2 {}
+L 4 -100 90 -80 90 {}
+T {EN} -75 84 0 0 0.2 0.2 {}
+L 4 -100 110 -80 110 {}
+T {IN} -75 104 0 0 0.2 0.2 {}
+L 4 80 10 100 10 {}
+T {OUT} 75 4 0 1 0.2 0.2 {}
+T {@symname} 0 140 0 0 0.25 0.25 {hcenter=true}
+T {@name} -80 -30 0 0 0.25 0.25 {}
