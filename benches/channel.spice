@@ -38,7 +38,8 @@ Xlal ALARM VDDF 0 load
 
 .save v(clk) v(rst_n) v(en) v(tripa) v(tripb) v(alarm) v(clr) v(cal_done) v(cal_err) v(well)
 + v(xch.inw) v(xch.inr) i(vdd)
-.tran 20p {tstop}
+.option method=gear xtrtol=7
+.tran 100p 5612.5n 0 1n
 
 .control
 run

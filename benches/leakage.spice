@@ -40,6 +40,7 @@ Xlb TRIPB VDDF 0 load
 Xlal ALARM VDDF 0 load
 
 .save i(vdd)
+.option method=gear
 .tran 1n 3u
 
 .control

@@ -14,7 +14,7 @@ def sweep(bench, width, high, steps=STEPS):
     latency = {}
 
     def threshold(phase):
-        start = rising_edge(3) + phase * PERIOD
+        start = rising_edge(1) + phase * PERIOD
 
         def detects(amp):
             cycles = bench.strike(amp, start, width)

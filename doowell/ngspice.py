@@ -62,7 +62,8 @@ class Session:
             self._log.write(line + "\n")
         stream, _, message = line.partition(" ")
         lower = message.lower()
-        if stream == "stderr" and "error" in lower and not lower.startswith(BENIGN):
+        failed = any(word in lower for word in ("error", "aborted", "too small", "singular", "failed"))
+        if stream == "stderr" and failed and not lower.startswith(BENIGN):
             self.errors.append(message)
         return 0
 

@@ -12,7 +12,6 @@ LOW_CODE = 12
 
 def total(bench, command):
     """onoise_total of a .noise analysis, read from its print."""
-    bench.session.command("reset")
     bench.session.command(command)
     for line in bench.session.command("print onoise_total"):
         words = line.split()
@@ -25,7 +24,8 @@ def follower_gain(bench):
     """Small-signal gain from the well to INW - INR, from two steady well currents."""
     levels = []
     for current in (0.0, 5e-6):
-        bench.run(20e-9, amp=0, ramp0=current, ramp1=current)
+        bench.set_well(current)
+        bench.run(2e-9)
         well = bench.wave("well")[-1]
         difference = bench.wave("xch.inw")[-1] - bench.wave("xch.inr")[-1]
         levels.append((well, difference))
@@ -47,6 +47,7 @@ def main():
     low = offset(bench, resistance, LOW_CODE, LOW_CODE, 0.0)
     high = offset(bench, resistance, LOW_CODE + GUARD, LOW_CODE, GUARD * 6.5)
     guard_mv = high - low
+    bench.set_well()
     output_rms = total(bench, "noise v(xch.inw,xch.inr) vddf dec 20 1k 10g")
     well_rms_mv = output_rms / abs(gain) * 1e3
     resistor = resistor_noise_ratio(bench, resistance)

@@ -1,9 +1,6 @@
 """Trim step and offset of latch A at every code, with the followers as its source and latch B beside it."""
-import numpy as np
-
 from . import signals
-from .bench import ChannelBench, report
-from .ngspice import SimulationError
+from .bench import ChannelBench, report, trip_point
 
 DESIGN_LSB_MV = 6.5
 BALANCE_CODE = 12
@@ -12,26 +9,8 @@ STEPS = 8
 
 
 def offset(bench, resistance, code_a, code_b, guess_mv):
-    """Well-referred trip point of latch A by bisection on a steady well current."""
     bench.set_codes(code_a, code_b)
-    low, high = guess_mv - WINDOW_MV / 2, guess_mv + WINDOW_MV / 2
-    for _ in range(4):
-        trip_low, well_low = bench.dc_trip("a", low * 1e-3 / resistance)
-        trip_high, well_high = bench.dc_trip("a", high * 1e-3 / resistance)
-        if not trip_low and trip_high:
-            break
-        shift = WINDOW_MV if not trip_high else -WINDOW_MV
-        low, high = low + shift, high + shift
-    else:
-        raise SimulationError(f"no trip point of latch A found near {guess_mv:.1f} mV at code {code_a}")
-    for _ in range(STEPS):
-        middle = 0.5 * (low + high)
-        trip, well = bench.dc_trip("a", middle * 1e-3 / resistance)
-        if trip:
-            high, well_high = middle, well
-        else:
-            low, well_low = middle, well
-    return 0.5 * (well_low + well_high) * 1e3
+    return trip_point(bench, "a", resistance, guess_mv, WINDOW_MV, STEPS)
 
 
 def main():

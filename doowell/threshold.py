@@ -1,21 +1,17 @@
 """Well-referred threshold of both latches after the trim search, and at the fixed design code."""
-from . import signals
-from .bench import ChannelBench, report
+from .bench import ChannelBench, report, trip_point
 
 UNTRIMMED_CODE = 20  # final code of both latches at the typical corner
-RAMP_READS = 48
-RAMP_LOW_MV = 12.0
-RAMP_HIGH_MV = 115.0
+GUESS_MV = 50.0
 
 
 def thresholds(bench, resistance, code_a, code_b):
     bench.set_codes(code_a, code_b)
-    levels = bench.ramp(RAMP_LOW_MV * 1e-3 / resistance, RAMP_HIGH_MV * 1e-3 / resistance, RAMP_READS)
-    return {latch: 1e3 * signals.staircase_threshold(*levels[latch]) for latch in "ab"}
+    return {latch: trip_point(bench, latch, resistance, GUESS_MV, window_mv=60.0) for latch in "ab"}
 
 
 def main():
-    bench = ChannelBench("threshold")
+    bench = ChannelBench("threshold", saves=("tripa", "tripb", "well"))
     search = bench.staircase()
     resistance = bench.well_resistance()
     (code_a, trip_a, error_a), (code_b, trip_b, error_b) = search["a"], search["b"]

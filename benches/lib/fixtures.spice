@@ -4,7 +4,7 @@
 * The p-well to deep n-well junction is sized for 2 pF at 1.8 V reverse bias at tt.
 * A strike is the double exponential of a pulse of width W and amplitude I, whose charge is I W.
 * The ramp source walks the well up slowly for threshold staircases.
-.subckt wellmodel WELL DNW VSS amp=0 t0=1 width=10n ramp0=0 ramp1=0 rstart=0 rstop=1
+.subckt wellmodel WELL DNW VSS amp=0 t0=1 width=10n ramp0=0 ramp1=0 rstart=1n rstop=2n
 Xjunction PW DNW sky130_fd_pr__model__parasitic__diode_pw2dn area=7700 perim=351
 Xtap PW WELL sky130_fd_pr__res_generic_po w=1 l=1.96
 Istrike DNW PW EXP(0 {amp} {t0} {width/20} {t0+width} {width/20})
