@@ -1,11 +1,14 @@
 * Doowell bench fixtures
 
 * PROTECTED WELL
-* The p-well to deep n-well junction is sized for 2 pF at 1.8 V reverse bias at tt.
+* The well is 2 pF to the deep n-well. At full area the kit's pw2dn junction shows a
+* conductance of about 240 uS from the well to ground in ngspice 45, which would load R_s,
+* so the junction is kept at its perimeter for leakage and a kit MIM capacitor gives the 2 pF.
 * A strike is the double exponential of a pulse of width W and amplitude I, whose charge is I W.
 * The ramp source walks the well up slowly for threshold staircases.
 .subckt wellmodel WELL DNW VSS amp=0 t0=1 width=10n ramp0=0 ramp1=0 rstart=1n rstop=2n
-Xjunction PW DNW sky130_fd_pr__model__parasitic__diode_pw2dn area=7700 perim=351
+Xjunction PW DNW sky130_fd_pr__model__parasitic__diode_pw2dn area=1 perim=351
+Xcapacitance PW DNW sky130_fd_pr__cap_mim_m3_1 w=30.7 l=30.7
 Xtap PW WELL sky130_fd_pr__res_generic_po w=1 l=1.96
 Istrike DNW PW EXP(0 {amp} {t0} {width/20} {t0+width} {width/20})
 Iramp DNW PW PWL(0 {ramp0} {rstart} {ramp0} {rstop} {ramp1})
