@@ -57,7 +57,7 @@ def deck_text(env, title, saves):
              f".include {ROOT}/spice/channel.spice", ""]
     lines += [
         "Vdd VDD 0 {vdd}",
-        "Vddf VDDF 0 {vdd}",
+        "Vddf VDDF 0 DC {vdd} AC 1",
         f"Vclk CLKS 0 PULSE(0 {{vdd}} {FIRST_EDGE - EDGE / 2:.6g} {EDGE:g} {EDGE:g} {PERIOD / 2 - EDGE:.6g} {PERIOD:.6g})",
         "Xclk CLKS CLK VDDF 0 driver",
         "Ven ENS 0 {vdd}",
@@ -65,6 +65,8 @@ def deck_text(env, title, saves):
         f"Vclr CLRS 0 PWL(0 {{vdd}} {CLEAR_TIME:.6g} {{vdd}} {CLEAR_TIME + EDGE:.6g} 0)",
         "Xclr CLRS CLR VDDF 0 driver",
         "Xwell WELL VDDF 0 wellmodel",
+        "* A source on no circuit node marks the strike's edges, so that a short strike is never stepped over.",
+        "Vmark MARK 0 PULSE(0 1 1u 1n 1n 10n 1)",
         "Xsink IBIAS VDDF 0 biassink",
     ]
     for latch in "ab":
@@ -96,7 +98,7 @@ class ChannelBench:
         self.runs = 0
 
     def alter(self, source, values):
-        self.session.command(f"alter @{source} = [ " + " ".join(f"{value:.9g}" for value in values) + " ]")
+        self.session.command(f"alter @{source} = [ " + " ".join(f"{value:.12g}" for value in values) + " ]")
 
     def run(self, stop):
         """A transient from the operating point; every run starts afresh."""
@@ -113,6 +115,7 @@ class ChannelBench:
     def set_well(self, current=0.0, strike=0.0, start=1e-6, width=10e-9):
         self.alter("i.xwell.iramp[pwl]", [0, current, 1e-9, current, 2e-9, current])
         self.alter("i.xwell.istrike[exp]", [0, strike, start, width / 20, start + width, width / 20])
+        self.alter("vmark[pulse]", [0, 1, start, width / 20, width / 20, width, 1])
 
     def set_bits(self, latch, bits):
         for bit, values in enumerate(bits):

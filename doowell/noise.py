@@ -34,8 +34,8 @@ def follower_gain(bench):
 
 
 def resistor_noise_ratio(bench, resistance):
-    """Noise density at the well at 1 kHz over the thermal noise of the sampling resistance."""
-    density = total(bench, "noise v(well) vddf lin 2 1000 1001")  # a 1 Hz band
+    """Noise density at the well from 1 kHz to 10 kHz, far below the well's pole, over sqrt(4kTR)."""
+    density = total(bench, "noise v(well) vddf lin 10 1k 10k") / math.sqrt(9e3)
     temperature = float(os.environ["SIGNOFF_TEMP"]) + 273.15
     return density / math.sqrt(4 * BOLTZMANN * temperature * resistance)
 
@@ -48,6 +48,7 @@ def main():
     high = offset(bench, resistance, LOW_CODE + GUARD, LOW_CODE, GUARD * 6.5)
     guard_mv = high - low
     bench.set_well()
+    bench.session.command("delete all")  # the deck's .save list leaves .noise nothing to write
     output_rms = total(bench, "noise v(xch.inw,xch.inr) vddf dec 20 1k 10g")
     well_rms_mv = output_rms / abs(gain) * 1e3
     resistor = resistor_noise_ratio(bench, resistance)
@@ -60,7 +61,7 @@ def main():
         "runs": bench.runs,
     }, ["estimate from .noise: INW - INR from 1 kHz to 10 GHz at the operating point with the clock stopped low,",
         "referred to the well by the follower gain; the latch's own noise during integration is not in this figure",
-        "rs_noise_ratio is the well's noise density at 1 kHz over sqrt(4kTR) of the sampling resistor, near 1 when res_high_po is noisy"])
+        "rs_noise_ratio is the well's noise density from 1 kHz to 10 kHz over sqrt(4kTR) of the sampling resistor, near 1 when res_high_po is noisy"])
 
 
 if __name__ == "__main__":
