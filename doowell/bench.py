@@ -145,7 +145,7 @@ class ChannelBench:
         return {latch: signals.trim_search(self.reads(time, latch, 0, 32), GUARD) for latch in "ab"}
 
     # PULSES
-    def strike(self, amp, start, width, cycles=3):
+    def strike(self, amp, start, width, cycles=2.5):
         """Alarm latency in cycles after a strike at a time, or None when the alarm stays low."""
         stop = start + cycles * PERIOD
         self.set_well(0.0, amp, start, width)
@@ -182,23 +182,25 @@ def report(figures, notes=()):
         print(f"{name} = {value:.6g}")
     sys.stdout.flush()
 
-def trip_point(bench, latch, resistance, guess_mv, window_mv=40.0, steps=7):
-    """Well-referred trip point of one latch in mV, by bisection on a steady well current."""
+def trip_point(bench, latch, resistance, guess_mv, window_mv=40.0, steps=6):
+    """Well-referred trip point of one latch in mV, by bisection on a steady well current.
+
+    The window moves by its own width until it holds both a quiet read and a trip.
+    """
     low, high = guess_mv - window_mv / 2, guess_mv + window_mv / 2
     for _ in range(6):
-        trip_low, well_low = bench.dc_trip(latch, low * 1e-3 / resistance)
-        trip_high, well_high = bench.dc_trip(latch, high * 1e-3 / resistance)
-        if not trip_low and trip_high:
-            break
-        shift = window_mv if not trip_high else -window_mv
+        seen = set()
+        bottom, top = low, high
+        for _ in range(steps):
+            middle = 0.5 * (bottom + top)
+            trip, _ = bench.dc_trip(latch, middle * 1e-3 / resistance)
+            seen.add(trip)
+            if trip:
+                top = middle
+            else:
+                bottom = middle
+        if seen == {True, False}:
+            return 0.5 * (bottom + top)
+        shift = -window_mv if True in seen else window_mv
         low, high = low + shift, high + shift
-    else:
-        raise SimulationError(f"no trip point of latch {latch} found near {guess_mv:.1f} mV")
-    for _ in range(steps):
-        middle = 0.5 * (low + high)
-        trip, well = bench.dc_trip(latch, middle * 1e-3 / resistance)
-        if trip:
-            high, well_high = middle, well
-        else:
-            low, well_low = middle, well
-    return 0.5 * (well_low + well_high) * 1e3
+    raise SimulationError(f"no trip point of latch {latch} found near {guess_mv:.1f} mV")

@@ -5,15 +5,16 @@ from . import results, signals
 from .bench import PERIOD, ChannelBench, report, rising_edge
 
 COARSE_PHASES = 8
-STEPS = 6
+COARSE_STEPS = 4
+FINE_STEPS = 6
 LATENCY_AMP = 40e-6
 
 
-def sweep(bench, width, high, steps=STEPS):
+def sweep(bench, width, high):
     """Bisection at each phase; returns the detected amplitude and the latency at 40 uA per phase."""
     latency = {}
 
-    def threshold(phase):
+    def threshold(phase, steps):
         start = rising_edge(1) + phase * PERIOD
 
         def detects(amp):
@@ -30,7 +31,7 @@ def sweep(bench, width, high, steps=STEPS):
 
     amplitude = {}
     for index in range(COARSE_PHASES):
-        amplitude[index / COARSE_PHASES] = threshold(index / COARSE_PHASES)
+        amplitude[index / COARSE_PHASES] = threshold(index / COARSE_PHASES, COARSE_STEPS)
     worst_phase, _ = signals.worst(amplitude)
     step = 1.0 / COARSE_PHASES
     before = amplitude[(worst_phase - step) % 1.0]
@@ -38,7 +39,7 @@ def sweep(bench, width, high, steps=STEPS):
     toward = 1 if after >= before else -1
     for offset in (-step / 2, step / 2, toward * step / 4):
         phase = (worst_phase + offset) % 1.0
-        amplitude[phase] = threshold(phase)
+        amplitude[phase] = threshold(phase, FINE_STEPS)
     return amplitude, latency
 
 

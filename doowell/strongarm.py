@@ -4,8 +4,8 @@ from .bench import ChannelBench, report, trip_point
 
 DESIGN_LSB_MV = 6.5
 BALANCE_CODE = 12
-WINDOW_MV = 40.0
-STEPS = 8
+WINDOW_MV = 24.0
+STEPS = 5
 
 
 def offset(bench, resistance, code_a, code_b, guess_mv):
@@ -23,10 +23,13 @@ def main():
     offsets = {}
     for code in range(32):
         known = sorted(offsets)
-        if len(known) >= 2:
-            guess = offsets[known[-1]] + signals.slope(known[-2:], [offsets[c] for c in known[-2:]])
+        if not known:
+            guess = (code - BALANCE_CODE) * DESIGN_LSB_MV
+        elif len(known) == 1:
+            guess = offsets[known[-1]] + DESIGN_LSB_MV
         else:
-            guess = (code - BALANCE_CODE) * DESIGN_LSB_MV if not known else offsets[known[-1]] + DESIGN_LSB_MV
+            step = offsets[known[-1]] - offsets[known[-2]]
+            guess = offsets[known[-1]] + min(max(step, 0.5 * DESIGN_LSB_MV), 3 * DESIGN_LSB_MV)
         offsets[code] = offset(bench, resistance, code, code_b, guess)
 
     top = min(trip_code + 8, 31)

@@ -7,7 +7,7 @@ GUESS_MV = 50.0
 
 def thresholds(bench, resistance, code_a, code_b):
     bench.set_codes(code_a, code_b)
-    return {latch: trip_point(bench, latch, resistance, GUESS_MV, window_mv=60.0) for latch in "ab"}
+    return {latch: trip_point(bench, latch, resistance, GUESS_MV, window_mv=48.0, steps=6) for latch in "ab"}
 
 
 def main():

@@ -1,0 +1,78 @@
+Design notes
+============
+
+The channel is a first cut at transistor level in SKY130. Each note below is a failure we met, with
+its cause and its fix. Figures are from schematic simulations with ngspice 45, through
+``signoff sim`` unless another run is named.
+
+Trim step below plan
+--------------------
+
+The first channel calibrated, but the well-referred threshold at tt came out at 40.9 mV (latch A)
+and 38.6 mV (latch B) in the threshold bench, and 42.7 mV and 38.6 mV at ff_hot. The trim step was
+about 5.3 mV, not 6.5 mV. The latch was sized against a follower gain of 0.85, but the followers
+give 0.99, and each side carried two unit widths of main device that diluted the step.
+
+- Attempt 1: the main devices were kept only as drain-load dummies with their source switches held
+  off, and the follower's source device was narrowed from 4 um to 2.5 um to lift INW and INR and,
+  with them, the input pair's overdrive. The result is in the table of the README and in
+  ``signoff/pending`` where a row is still missed.
+
+The step tracks well over corners because both the follower and the input pair are low-threshold
+devices (DR-1). The follower overdrive against the pair's threshold was 0.31, 0.33 and 0.30 V at
+tt, ss_cold and ff_hot in the follower's own test deck.
+
+Well junction conducts in ngspice
+---------------------------------
+
+The kit's p-well to deep n-well diode at the full 7700 um2 showed a linear conductance of about
+240 uS from the well to ground in a DC sweep, with almost none of that current in the junction
+itself. It loaded the 10 kOhm sampler to about 4 kOhm and turned the well current's sign in the
+first threshold runs. The junction is now kept at its perimeter only, for its leakage, and a kit
+MIM capacitor of 30.7 um by 30.7 um gives the 2.0 pF (1.997 pF measured at 1 MHz with the well at
+0 V and the deep n-well at 1.8 V).
+
+Simulation time
+---------------
+
+- With ``.tran 20p``, ngspice took the step as its largest time step, which gave about 1250 points a
+  cycle and 12 s of CPU a cycle. The benches now give a largest step of 1 ns, and the channel takes
+  about 2 s a cycle at tt.
+- With trapezoidal integration the trim staircase stopped with "Timestep too small" on a code
+  edge. Gear integration runs it through.
+- The session wrapper did not treat "Timestep too small" as a failure, so a cut-off transient
+  was read. It now fails on any aborted analysis.
+- A 100 ps strike could be stepped over entirely, so the strike edges are marked by a pulse
+  source that is connected to no circuit node.
+- Reloading the deck for each run cost about 1.7 s of parsing. Sources are now altered in place,
+  and every run starts from the operating point.
+
+Calibration length
+------------------
+
+The plan's 40 cycles leave out the settle count after EN and the register before CAL_DONE. The
+calibrator's longest case, both latches tripping only at code 0, takes 50 cycles in its Icarus
+test, against 64. The channel at tt calibrates in about 38 cycles.
+
+Co-simulation
+-------------
+
+- ivlng maps the first bit of a d_cosim vector to its most significant bit, so both vectors of
+  the wrapper are wired from the top bit down.
+- A wrong path to the compiled calibrator is not an ngspice error. The co-simulation then drives
+  every output low, which clears CLR and arms the alarm. The channel bench requires CLR to be high
+  during reset, so such a run reports ``works = 0``.
+- XSPICE cuts ``trtol`` to 1 for the whole circuit. The channel deck sets ``xtrtol=7`` for the
+  analog part.
+
+Front end and phases
+--------------------
+
+- A low-threshold current mirror in the bias leaked 47 nA per follower at ff_hot, so the mirror
+  devices are regular-threshold PMOS and only the cascodes are low-threshold.
+- The follower's recovery from one latch's kick takes 4.5 to 8.4 ns to 1 mV on each output alone,
+  against the 3 ns budget. INW minus INR recovers within 0.5 ns because both sides see the same
+  kick, which is what the latches compare.
+- The phase generator draws 19.8 uW at tt against its 12 uW budget, since charging the two phase
+  loads alone takes 10.4 uW. The channel stays within the power limit.
+- The phase gap is 1.04 ns at tt and 0.73 ns at ff_hot, against about 1 ns.
