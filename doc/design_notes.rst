@@ -13,10 +13,19 @@ and 38.6 mV (latch B) in the threshold bench, and 42.7 mV and 38.6 mV at ff_hot.
 about 5.3 mV, not 6.5 mV. The latch was sized against a follower gain of 0.85, but the followers
 give 0.99, and each side carried two unit widths of main device that diluted the step.
 
-- Attempt 1: the main devices were kept only as drain-load dummies with their source switches held
-  off, and the follower's source device was narrowed from 4 um to 2.5 um to lift INW and INR and,
-  with them, the input pair's overdrive. The result is in the table of the README and in
-  ``signoff/pending`` where a row is still missed.
+- Attempt 1: the main devices were held off as drain-load dummies and the follower's source device
+  was narrowed from 4 um to 2.5 um, to lift INW and INR and with them the pair's overdrive. The
+  step grew too much and became uneven over the code range, since the well side keeps few active
+  units at high codes. The nominal thresholds were 74.6 and 52.2 mV at tt, 64.3 and 59.1 mV at
+  ss_cold, and 67.1 and 54.0 mV at ff_hot (latch A and latch B).
+- Attempt 2, kept: the main devices are active again and the follower stays at 2.5 um. The nominal
+  thresholds are 56.4 and 44.4 mV at tt, 39.9 and 44.4 mV at ss_cold, and 47.4 and 45.9 mV at
+  ff_hot, from one threshold bench run without mismatch at each corner. Where the means over
+  mismatch miss 40 to 60 mV, the row stays in ``signoff/pending``.
+
+The two latches differ by more than one step at the same corner because each one samples about
+1 ns after the other has started its reset, and the reset kick on INW and INR depends on the other
+latch's code. The strongarm bench measures this as ``neighbour_shift_mv``.
 
 The step tracks well over corners because both the follower and the input pair are low-threshold
 devices (DR-1). The follower overdrive against the pair's threshold was 0.31, 0.33 and 0.30 V at
@@ -76,3 +85,17 @@ Front end and phases
 - The phase generator draws 19.8 uW at tt against its 12 uW budget, since charging the two phase
   loads alone takes 10.4 uW. The channel stays within the power limit.
 - The phase gap is 1.04 ns at tt and 0.73 ns at ff_hot, against about 1 ns.
+
+Trim does not reduce the spread
+-------------------------------
+
+Over 28 mismatch samples at tt, the threshold after calibration has a sigma of 12.7 mV (latch A)
+and 11.2 mV (latch B), against 11.5 mV for latch A at the fixed code 20 without calibration. The
+trip codes run from 8 to 15, so the search itself stays well inside 1 to 23. The trim search and
+the threshold are taken under different conditions: during the search both codes step together,
+while the threshold is taken with the other latch at its final code. The other latch's reset kick
+lands on INW and INR about 1 ns before each decision, its size depends on that latch's code, and
+the followers take 4.5 to 8 ns to recover from it. The next steps are a longer non-overlap or a
+reset that draws no charge from the inputs, and more follower current against the real kick; both
+come back through review with the strongarm bench's ``neighbour_kick`` row. The threshold rows
+stay in ``signoff/pending`` until then.

@@ -11,8 +11,9 @@ from .ngspice import Session, SimulationError
 ROOT = Path(__file__).resolve().parent.parent
 PERIOD = 25e-9
 FIRST_EDGE = 5e-9  # first rising clock edge
-CLEAR_TIME = 20e-9  # CLR falls after both latches have decided once from the operating point
+CLEAR_TIME = 45.5e-9  # CLR falls after both latches have decided twice from the operating point
 GUARD = 8
+DISCARDS = 2  # reads after the operating point that the search ignores
 EDGE = 50e-12
 CODE_DELAY = 0.3e-9  # code changes this long after the clock edge, as from the calibrator's flops
 
@@ -135,14 +136,17 @@ class ChannelBench:
         return signals.logic(time, self.wave(node), at, self.vdd)
 
     def staircase(self):
-        """Both codes step down from 31 as the calibrator steps them; returns the calibrator's result."""
+        """Both codes step down from 31 as the calibrator steps them; returns the calibrator's result.
+
+        The first two reads after the operating point are discarded, as the calibrator does.
+        """
         # latch A decides at rising edges, so its code changes at the falling edge before
-        self.set_bits("a", [staircase_bit(bit, falling_edge(0) + CODE_DELAY) for bit in range(5)])
-        self.set_bits("b", [staircase_bit(bit, rising_edge(1) + CODE_DELAY) for bit in range(5)])
+        self.set_bits("a", [staircase_bit(bit, falling_edge(DISCARDS) + CODE_DELAY) for bit in range(5)])
+        self.set_bits("b", [staircase_bit(bit, rising_edge(DISCARDS + 1) + CODE_DELAY) for bit in range(5)])
         self.set_well()
         self.set_clear(1.0)
-        time = self.run(falling_edge(32))
-        return {latch: signals.trim_search(self.reads(time, latch, 0, 32), GUARD) for latch in "ab"}
+        time = self.run(falling_edge(DISCARDS + 32))
+        return {latch: signals.trim_search(self.reads(time, latch, DISCARDS, 32), GUARD) for latch in "ab"}
 
     # PULSES
     def strike(self, amp, start, width, cycles=2.5):
@@ -182,25 +186,37 @@ def report(figures, notes=()):
         print(f"{name} = {value:.6g}")
     sys.stdout.flush()
 
-def trip_point(bench, latch, resistance, guess_mv, window_mv=40.0, steps=6):
+def trip_point(bench, latch, resistance, guess_mv, window_mv=32.0, steps=5):
     """Well-referred trip point of one latch in mV, by bisection on a steady well current.
 
-    The window moves by its own width until it holds both a quiet read and a trip.
+    The bracket's ends move outwards by a window at a time until one is quiet and one trips.
     """
+    def trips(level_mv):
+        return bench.dc_trip(latch, level_mv * 1e-3 / resistance)[0]
+
+    quiet = tripped = None
     low, high = guess_mv - window_mv / 2, guess_mv + window_mv / 2
-    for _ in range(6):
-        seen = set()
-        bottom, top = low, high
-        for _ in range(steps):
-            middle = 0.5 * (bottom + top)
-            trip, _ = bench.dc_trip(latch, middle * 1e-3 / resistance)
-            seen.add(trip)
-            if trip:
-                top = middle
+    for _ in range(8):
+        if quiet is None:
+            if trips(low):
+                tripped, low = low, low - window_mv
             else:
-                bottom = middle
-        if seen == {True, False}:
-            return 0.5 * (bottom + top)
-        shift = -window_mv if True in seen else window_mv
-        low, high = low + shift, high + shift
-    raise SimulationError(f"no trip point of latch {latch} found near {guess_mv:.1f} mV")
+                quiet = low
+        if tripped is None:
+            if trips(high):
+                tripped = high
+            else:
+                quiet, high = high, high + window_mv
+        if quiet is not None and tripped is not None:
+            break
+    else:
+        raise SimulationError(f"no trip point of latch {latch} found near {guess_mv:.1f} mV")
+    if quiet > tripped:
+        raise SimulationError(f"latch {latch} trips at {tripped:.1f} mV but not at {quiet:.1f} mV")
+    for _ in range(steps):
+        middle = 0.5 * (quiet + tripped)
+        if trips(middle):
+            tripped = middle
+        else:
+            quiet = middle
+    return 0.5 * (quiet + tripped)

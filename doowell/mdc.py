@@ -15,7 +15,7 @@ def sweep(bench, width, high):
     latency = {}
 
     def threshold(phase, steps):
-        start = rising_edge(1) + phase * PERIOD
+        start = rising_edge(2) + phase * PERIOD
 
         def detects(amp):
             cycles = bench.strike(amp, start, width)

@@ -1,6 +1,7 @@
 """Trim step and offset of latch A at every code, with the followers as its source and latch B beside it."""
 from . import signals
 from .bench import ChannelBench, report, trip_point
+from .ngspice import SimulationError
 
 DESIGN_LSB_MV = 6.5
 BALANCE_CODE = 12
@@ -21,6 +22,7 @@ def main():
     resistance = bench.well_resistance()
 
     offsets = {}
+    unmeasured = []
     for code in range(32):
         known = sorted(offsets)
         if not known:
@@ -30,7 +32,12 @@ def main():
         else:
             step = offsets[known[-1]] - offsets[known[-2]]
             guess = offsets[known[-1]] + min(max(step, 0.5 * DESIGN_LSB_MV), 3 * DESIGN_LSB_MV)
-        offsets[code] = offset(bench, resistance, code, code_b, guess)
+        try:
+            offsets[code] = offset(bench, resistance, code, code_b, guess)
+        except SimulationError:
+            # the offset grows past the well's range near code 31, and only grows further up
+            unmeasured = list(range(code, 32))
+            break
 
     top = min(trip_code + 8, 31)
     lsb = (offsets[top] - offsets[trip_code]) / (top - trip_code)
@@ -47,7 +54,8 @@ def main():
         "runs": bench.runs,
     }
     figures.update({f"offset_{code:02d}_mv": value for code, value in offsets.items()})
-    report(figures, ["latch A, well-referred, schematic; lsb_mv is the mean step over the guard above the trip code",
+    notes = [f"no trip point within the well's range at codes {unmeasured[0]} to 31"] if unmeasured else []
+    report(figures, notes + ["latch A, well-referred, schematic; lsb_mv is the mean step over the guard above the trip code",
                      f"latch B held at its own calibrated code {code_b} while A is measured"])
 
 

@@ -18,13 +18,21 @@ class FakeLatches:
 
 def test_trip_point_finds_a_known_threshold():
     latches = FakeLatches()
-    assert bench.trip_point(latches, "a", 10e3, 50.0, 48.0, 6) == pytest.approx(47.3, abs=0.4)
-    assert latches.runs == 6
+    assert bench.trip_point(latches, "a", 10e3, 50.0, 32.0, 6) == pytest.approx(47.3, abs=0.3)
+    assert latches.runs == 8
 
 
 def test_trip_point_moves_its_window_either_way():
     assert bench.trip_point(FakeLatches(), "b", 10e3, 50.0, 24.0, 6) == pytest.approx(-12.0, abs=0.2)
     assert bench.trip_point(FakeLatches(), "a", 10e3, -40.0, 24.0, 6) == pytest.approx(47.3, abs=0.2)
+
+
+def test_trip_point_at_a_window_edge():
+    class Edge(FakeLatches):
+        def dc_trip(self, latch, current):
+            return current * 10e3 > 25.5e-3, current * 10e3
+
+    assert bench.trip_point(Edge(), "a", 10e3, 50.0, 48.0, 6) == pytest.approx(25.5, abs=0.4)
 
 
 def test_trip_point_fails_without_a_trip():
