@@ -89,9 +89,13 @@ Front end and phases
 Trim does not reduce the spread
 -------------------------------
 
-Over 28 mismatch samples at tt, the threshold after calibration has a sigma of 12.7 mV (latch A)
-and 11.2 mV (latch B), against 11.5 mV for latch A at the fixed code 20 without calibration. The
-trip codes run from 8 to 15, so the search itself stays well inside 1 to 23. The trim search and
+In the ``signoff run`` of ``.ci/run`` (30 mismatch samples a corner, schematic), the threshold
+after calibration has a mean and sigma of 48.9 and 12.5 mV (latch A) and 55.9 and 12.0 mV (latch B)
+at tt, 41.2 and 29.5 mV and 53.3 and 13.3 mV at ss_cold, and 47.2 and 13.1 mV and 56.7 and 10.9 mV
+at ff_hot. Latch A at the fixed code 20 without calibration has a sigma of 11.8 mV at tt. The trip
+codes run from 8 to 15, so the search itself stays well inside 1 to 23. One ss_cold sample ends
+with latch A's threshold at -67.5 mV, which would alarm on an idle well. The trim search and
+The trim search and
 the threshold are taken under different conditions: during the search both codes step together,
 while the threshold is taken with the other latch at its final code. The other latch's reset kick
 lands on INW and INR about 1 ns before each decision, its size depends on that latch's code, and
@@ -99,3 +103,30 @@ the followers take 4.5 to 8 ns to recover from it. The next steps are a longer n
 reset that draws no charge from the inputs, and more follower current against the real kick; both
 come back through review with the strongarm bench's ``neighbour_kick`` row. The threshold rows
 stay in ``signoff/pending`` until then.
+
+CPU time per bench
+------------------
+
+One run of each bench at tt, on one thread, from the ``signoff run`` of ``.ci/run`` on a clean
+clone with all 8 cores busy (wall time of the run's folder, which is its CPU time on a loaded core):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs at tt
+     - Time of one run
+   * - channel (about 224 cycles, calibrator in the loop)
+     - 1
+     - 587 s
+   * - mdc (trim staircase, 62 strike transients)
+     - 1
+     - 1173 s
+   * - threshold (trim staircase and 17 short transients)
+     - 30 samples
+     - about 195 s a sample
+   * - strongarm, noise, picosecond, leakage (ff_hot only)
+     - 1
+     - CPU_REST
+
+The threshold bench dominates the whole run, with 90 samples over the three corners.

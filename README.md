@@ -29,7 +29,33 @@ engine in SystemVerilog sets at start-up.
 
 ## Results
 
-RESULTS_TABLE
+All figures are from the schematic netlists (no layout is drawn yet), taken from the `signoff run`
+inside `.ci/run` on a clean clone of this commit's parent, at tt (1.8 V, 27 C), ss_cold (1.62 V,
+-40 C, high R and C) and ff_hot (1.98 V, 105 C, low R and C). Threshold rows use 30 fixed-seed
+mismatch samples a corner; mean and sigma are given for each latch. The trim step and neighbour
+rows come from the strongarm bench through `signoff sim` at each corner (the ss_cold figure had not
+been read when this was written). The noise figure is an estimate from .noise.
+
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| channel works, calibrator in the loop | 1 | 1 | 1 | 1 | met |
+| calibration cycles | at most 64 | 37.8 | 37.8 | 37.8 | met |
+| alarms over 100 idle cycles | 0 | 0 | 0 | 0 | met |
+| alarms after an EN low-high cycle (project row) | 0 | 0 | 0 | 0 | met |
+| power, uW | at most 80 at tt | 75.8 | 64.9 | 88.6 | met |
+| minimum detected current, 10 ns, worst phase, uA | at most 40 | 20 | 20 | 25 | met |
+| alarm latency at 40 uA, cycles | at most 2 | 0.79 | 0.79 | 0.75 | met |
+| threshold mean, latch A and B, mV | 40 to 60 | 48.9, 55.9 | 41.2, 53.3 | 47.2, 56.7 | met |
+| threshold sigma, latch A and B, mV | at most 6 | 12.5, 12.0 | 29.5, 13.3 | 13.1, 10.9 | missed, pending |
+| sigma before trim, latch A, mV | reported | 11.8 | 28.1 | 9.2 | stretch |
+| trip codes of the search (project rows) | 1 to 23 | 8 to 15 | 8 to 15 | 8 to 15 | met |
+| guard over well-referred noise | at least 10 | 93 | 120 | 74 | met |
+| leakage at ff_hot, nA | at most 200 | | | 3.5 | met |
+| trim step, well-referred, mV (project row) | 5.33 to 8 | 6.84 | | 5.73 | met where read |
+| trip point moved by the other latch's code, mV (project row) | at most 2 | 0 | | 5.25 | missed at ff_hot, pending |
+
+The model, the logic bench, the reset test and the flow are not built yet, and their rows stand in
+`signoff/pending` with the parts that are still to come.
 
 ## Commands
 
