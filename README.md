@@ -30,7 +30,7 @@ engine in SystemVerilog sets at start-up.
 ## Results
 
 All figures are from the schematic netlists (no layout is drawn yet), taken from the `signoff run`
-inside `.ci/run` on a clean clone of this commit's parent, at tt (1.8 V, 27 C), ss_cold (1.62 V,
+inside `.ci/run` on a clean clone of commit 9be905f, at tt (1.8 V, 27 C), ss_cold (1.62 V,
 -40 C, high R and C) and ff_hot (1.98 V, 105 C, low R and C). Threshold rows use 30 fixed-seed
 mismatch samples a corner; mean and sigma are given for each latch. The trim step and neighbour
 rows come from the strongarm bench through `signoff sim` at each corner (the ss_cold figure had not
