@@ -125,8 +125,17 @@ clone with all 8 cores busy (wall time of the run's folder, which is its CPU tim
    * - threshold (trim staircase and 17 short transients)
      - 30 samples
      - about 195 s a sample
-   * - strongarm, noise, picosecond, leakage (ff_hot only)
+   * - strongarm (trim staircase and about 220 short transients)
      - 1
-     - CPU_REST
+     - about 600 s, from a ``signoff sim`` run beside other work
+   * - noise (two short transients, a trim step and two .noise runs)
+     - 1
+     - about 120 s, from a ``signoff sim`` run
+   * - picosecond (as mdc, with a 100 ps strike)
+     - 1
+     - about as long as mdc
+   * - leakage (ff_hot only, 3 us transient)
+     - 1
+     - under 60 s
 
 The threshold bench dominates the whole run, with 90 samples over the three corners.
