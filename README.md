@@ -32,9 +32,7 @@ engine in SystemVerilog sets at start-up.
 All figures are from the schematic netlists (no layout is drawn yet), taken from the `signoff run`
 inside `.ci/run` on a clean clone of commit 9be905f, at tt (1.8 V, 27 C), ss_cold (1.62 V,
 -40 C, high R and C) and ff_hot (1.98 V, 105 C, low R and C). Threshold rows use 30 fixed-seed
-mismatch samples a corner; mean and sigma are given for each latch. The trim step and neighbour
-rows come from the strongarm bench through `signoff sim` at each corner (the ss_cold figure had not
-been read when this was written). The noise figure is an estimate from .noise.
+mismatch samples a corner; mean and sigma are given for each latch. The noise figure is an estimate from .noise.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -51,8 +49,9 @@ been read when this was written). The noise figure is an estimate from .noise.
 | trip codes of the search (project rows) | 1 to 23 | 8 to 15 | 8 to 15 | 8 to 15 | met |
 | guard over well-referred noise | at least 10 | 93 | 120 | 74 | met |
 | leakage at ff_hot, nA | at most 200 | | | 3.5 | met |
-| trim step, well-referred, mV (project row) | 5.33 to 8 | 6.84 | | 5.73 | met where read |
-| trip point moved by the other latch's code, mV (project row) | at most 2 | 0 | | 5.25 | missed at ff_hot, pending |
+| trim step, well-referred, mV (project row) | 5.33 to 8 | 6.84 | 12.4 | 5.73 | missed at ss_cold, pending |
+| trip point moved by the other latch's code, mV (project row) | at most 2 | 12.75 | 2.25 | 19.5 | missed, pending |
+| minimum detected charge, 100 ps pulse, pC (stretch) | at most 0.3 | | | 0.26 | stretch |
 
 The model, the logic bench, the reset test and the flow are not built yet, and their rows stand in
 `signoff/pending` with the parts that are still to come.
