@@ -139,3 +139,11 @@ clone with all 8 cores busy (wall time of the run's folder, which is its CPU tim
      - under 60 s
 
 The threshold bench dominates the whole run, with 90 samples over the three corners.
+
+Trim step over corners
+----------------------
+
+The strongarm bench in the CI run reads a well-referred step over the guard of 6.84 mV at tt,
+12.4 mV at ss_cold and 5.73 mV at ff_hot. The ss_cold figure disagrees with the noise bench, whose
+eight-code step from code 12 gives 60.25 mV (7.5 mV a code) at the same corner, so one of the two
+measurements is wrong there. Until that is found, ``trim_lsb`` stays in ``signoff/pending``.
