@@ -67,7 +67,7 @@ On a fresh machine with the tools below, from the project's root:
 
 `.ci/run` builds everything from source, runs `make test`, runs `signoff run` on each configuration in
 `signoff/`, and prints `signoff/pending`, the list of rows and parts that are not met or not built yet.
-On 8 cores the whole run takes about 70 minutes, over the 30-minute aim, and most of it is the
+On 8 cores the whole run took 78 minutes, over the 30-minute aim, and most of it is the
 threshold bench's 90 mismatch samples.
 
 ## Tools
