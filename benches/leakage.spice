@@ -1,4 +1,4 @@
-Doowell channel leakage with the clock stopped, EN low and no bias current
+Doowell channel leakage with the clock stopped, EN low, CLR high and no bias current
 
 .include build/lib/kitcells.spice
 .include benches/lib/fixtures.spice
@@ -14,7 +14,7 @@ Vclk CLKS 0 0
 Xclk CLKS CLK VDDF 0 driver
 Ven ENS 0 0
 Xen ENS EN VDDF 0 driver
-Vclr CLRS 0 0
+Vclr CLRS 0 {vdd}
 Xclr CLRS CLR VDDF 0 driver
 Xsink IBIAS VDDF 0 biassink ibias=0
 Xwell WELL VDDF 0 wellmodel

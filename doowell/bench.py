@@ -10,12 +10,17 @@ from .ngspice import Session, SimulationError
 
 ROOT = Path(__file__).resolve().parent.parent
 PERIOD = 25e-9
-FIRST_EDGE = 5e-9  # first rising clock edge
-CLEAR_TIME = 45.5e-9  # CLR falls after both latches have decided twice from the operating point
-GUARD = 8
+FIRST_EDGE = 2e-9  # first rising clock edge
+CLEAR_TIME = FIRST_EDGE + 1.5 * PERIOD + 3.5e-9  # CLR falls after both latches have decided twice
+GUARD = 9
 DISCARDS = 2  # reads after the operating point that the search ignores
+STEADY = 3  # index of the fourth decision, the first that is read as steady operation
+SEARCH_START = 20  # a staircase starts eight codes above the balance; a trip at once restarts it from 31
+SEARCH_READS = 14
+READ_DELAY = 0.24 * PERIOD  # TRIP is read this long after its latch's edge
 EDGE = 50e-12
 CODE_DELAY = 0.3e-9  # code changes this long after the clock edge, as from the calibrator's flops
+MAX_STEP = 0.25e-9  # longer steps let a decided latch flip to its other state between events
 
 
 def environment():
@@ -42,17 +47,26 @@ def falling_edge(n):
     return rising_edge(n) + PERIOD / 2
 
 
-def staircase_bit(bit, first_change):
-    """PULSE of one code bit stepping 31, 30, ... 0, one read after another from first_change."""
-    return [1.0, 0.0, first_change + (2 ** bit - 1) * PERIOD, EDGE, EDGE, 2 ** bit * PERIOD - EDGE, 2 ** (bit + 1) * PERIOD]
+def decision_edge(latch, n):
+    """Clock edge of a latch's decision n after the operating point; A decides on rising edges."""
+    return {"a": rising_edge, "b": falling_edge}[latch](n)
+
+
+def staircase_bit(bit, first_change, start=31):
+    """PULSE of one code bit stepping start, start - 1, ... one read after another from first_change."""
+    level = float((start >> bit) & 1)
+    first = (start + 1) % 2 ** bit or 2 ** bit  # read at which the bit first toggles
+    return [level, 1.0 - level, first_change + (first - 1) * PERIOD, EDGE, EDGE,
+            2 ** bit * PERIOD - EDGE, 2 ** (bit + 1) * PERIOD]
 
 
 def constant_bit(bit, code):
+    """PULSE of a bit held at one level; its edges lie past any run, so they add no breakpoints."""
     level = float((code >> bit) & 1)
-    return [level, level, 0.0, EDGE, EDGE, PERIOD, 2 * PERIOD]
+    return [level, level, 1.0, EDGE, EDGE, 1.0, 2.0]
 
 
-def deck_text(env, title, saves):
+def deck_text(env, title, saves, solver="klu"):
     lines = [title, f".include {env['header']}", f".include {env['netlist']}",
              f".include {ROOT}/build/lib/kitcells.spice", f".include {ROOT}/benches/lib/fixtures.spice",
              f".include {ROOT}/spice/channel.spice", ""]
@@ -78,22 +92,27 @@ def deck_text(env, title, saves):
     lines += [
         "Xch VDD 0 WELL IBIAS EN CLK TRIMA4 TRIMA3 TRIMA2 TRIMA1 TRIMA0 TRIMB4 TRIMB3 TRIMB2 TRIMB1 TRIMB0 CLR TRIPA TRIPB ALARM channel",
         "Xla TRIPA VDDF 0 load", "Xlb TRIPB VDDF 0 load", "Xlal ALARM VDDF 0 load",
-        ".option method=gear",
+        # device bypass and KLU halve the CPU time of a transient; .noise needs the default solver
+        ".option method=gear noinit" + (" klu bypass=1" if solver == "klu" else ""),
         ".save " + " ".join(f"v({node})" for node in saves),
         ".end",
     ]
     return "\n".join(lines) + "\n"
 
 
+class NoTripPoint(SimulationError):
+    pass
+
+
 class ChannelBench:
     """The channel with bench-driven codes, loaded once; sources are altered between transients."""
 
-    def __init__(self, name, saves=("tripa", "tripb", "alarm", "well")):
+    def __init__(self, name, saves=("tripa", "tripb", "alarm", "well"), solver="klu"):
         self.env = environment()
         self.vdd = self.env["vdd"]
         os.chdir(self.env["dir"])
         deck = self.env["dir"] / f"{name}.sp"
-        deck.write_text(deck_text(self.env, f"Doowell {name} bench", saves))
+        deck.write_text(deck_text(self.env, f"Doowell {name} bench", saves, solver))
         self.session = Session(self.env["dir"] / f"{name}.log")
         self.session.load(deck)
         self.runs = 0
@@ -103,7 +122,7 @@ class ChannelBench:
 
     def run(self, stop):
         """A transient from the operating point; every run starts afresh."""
-        self.session.command(f"tran 100p {stop:.6g} 0 1n")
+        self.session.command(f"tran 100p {stop:.6g} 0 {MAX_STEP:g}")
         self.runs += 1
         return self.session.vector("time")
 
@@ -129,28 +148,40 @@ class ChannelBench:
             self.set_bits(latch, [constant_bit(bit, code) for bit in range(5)])
 
     def reads(self, time, latch, first, count):
-        """Decisions of one latch, read halfway between its decisions."""
+        """Decisions of one latch, read after each of its edges."""
         node = {"a": "tripa", "b": "tripb"}[latch]
-        edge = rising_edge if latch == "a" else falling_edge
-        at = np.array([edge(n) + 0.45 * PERIOD for n in range(first, first + count)])
+        at = np.array([decision_edge(latch, n) + READ_DELAY for n in range(first, first + count)])
         return signals.logic(time, self.wave(node), at, self.vdd)
 
-    def staircase(self):
-        """Both codes step down from 31 as the calibrator steps them; returns the calibrator's result.
+    def staircase(self, start=31, reads=None):
+        """Both codes step down from start as the calibrator steps them; returns the calibrator's result.
 
-        The first two reads after the operating point are discarded, as the calibrator does.
+        The first two reads after the operating point are discarded, as the calibrator does, and both
+        are taken at the start code.
         """
+        reads = start + 1 if reads is None else reads
         # latch A decides at rising edges, so its code changes at the falling edge before
-        self.set_bits("a", [staircase_bit(bit, falling_edge(DISCARDS) + CODE_DELAY) for bit in range(5)])
-        self.set_bits("b", [staircase_bit(bit, rising_edge(DISCARDS + 1) + CODE_DELAY) for bit in range(5)])
+        self.set_bits("a", [staircase_bit(bit, falling_edge(DISCARDS) + CODE_DELAY, start) for bit in range(5)])
+        self.set_bits("b", [staircase_bit(bit, rising_edge(DISCARDS + 1) + CODE_DELAY, start) for bit in range(5)])
         self.set_well()
         self.set_clear(1.0)
-        time = self.run(falling_edge(DISCARDS + 32))
-        return {latch: signals.trim_search(self.reads(time, latch, DISCARDS, 32), GUARD) for latch in "ab"}
+        time = self.run(falling_edge(DISCARDS + reads - 1) + READ_DELAY)
+        return {latch: signals.trim_search(self.reads(time, latch, DISCARDS, reads), GUARD, start)
+                for latch in "ab"}
+
+    def search(self, start=SEARCH_START, reads=SEARCH_READS):
+        """The calibrator's result from a staircase that starts a few codes above the trip.
+
+        A latch that trips at once, or not within the reads, gets the whole staircase from 31.
+        """
+        result = self.staircase(start, reads)
+        if any(final is None or trip == start for final, trip, _ in result.values()):
+            result = self.staircase()
+        return result
 
     # PULSES
-    def strike(self, amp, start, width, cycles=2.5):
-        """Alarm latency in cycles after a strike at a time, or None when the alarm stays low."""
+    def strike(self, amp, start, width, cycles=2.0):
+        """Alarm latency in cycles of a strike, or None when the alarm stays low for that many cycles."""
         stop = start + cycles * PERIOD
         self.set_well(0.0, amp, start, width)
         self.set_clear()
@@ -166,17 +197,20 @@ class ChannelBench:
         """Well voltage over a small steady current, at the operating point."""
         current = 5e-6
         self.set_well(current)
-        time = self.run(2e-9)
+        self.run(2e-9)
         return float(self.wave("well")[-1]) / current
 
-    def dc_trip(self, latch, current):
-        """First decision of a latch with a steady current into the well; returns (trip, well volts)."""
-        edge = rising_edge if latch == "a" else falling_edge
+    def steady_trips(self, current, latches="ab"):
+        """Steady decisions of the latches with a steady current into the well from the start.
+
+        Returns {latch: tripped at its fourth decision} and the well voltage at that decision.
+        """
         self.set_well(current)
         self.set_clear(1.0)
-        time = self.run(edge(0) + 0.5 * PERIOD)
-        well = float(signals.sample(time, self.wave("well"), [edge(0)])[0])
-        return bool(self.reads(time, latch, 0, 1)[0]), well
+        last = max(decision_edge(latch, STEADY) for latch in latches)
+        time = self.run(last + READ_DELAY)
+        well = float(signals.sample(time, self.wave("well"), [last])[0])
+        return {latch: bool(self.reads(time, latch, STEADY, 1)[0]) for latch in latches}, well
 
 
 def report(figures, notes=()):
@@ -186,37 +220,55 @@ def report(figures, notes=()):
         print(f"{name} = {value:.6g}")
     sys.stdout.flush()
 
-def trip_point(bench, latch, resistance, guess_mv, window_mv=32.0, steps=5):
-    """Well-referred trip point of one latch in mV, by bisection on a steady well current.
 
-    The bracket's ends move outwards by a window at a time until one is quiet and one trips.
+def trip_points(decide, guesses, window_mv, resolution_mv, tries=24):
+    """Well levels in mV at which latches start to trip, by bisection on steady decisions.
+
+    decide(level) returns {latch: tripped} from one run, for every latch that it reads, so a run
+    made for one latch narrows the others too. Each search starts at its guess and widens by
+    doubling steps from half the window until it holds a quiet and a tripped level.
     """
-    def trips(level_mv):
-        return bench.dc_trip(latch, level_mv * 1e-3 / resistance)[0]
+    quiet = {latch: None for latch in guesses}
+    tripped = {latch: None for latch in guesses}
+    reach = {latch: window_mv / 2 for latch in guesses}
 
-    quiet = tripped = None
-    low, high = guess_mv - window_mv / 2, guess_mv + window_mv / 2
-    for _ in range(8):
-        if quiet is None:
-            if trips(low):
-                tripped, low = low, low - window_mv
+    def record(level, result):
+        for latch, trips in result.items():
+            if latch not in guesses:
+                continue
+            if trips:
+                tripped[latch] = level if tripped[latch] is None else min(tripped[latch], level)
             else:
-                quiet = low
-        if tripped is None:
-            if trips(high):
-                tripped = high
-            else:
-                quiet, high = high, high + window_mv
-        if quiet is not None and tripped is not None:
-            break
-    else:
-        raise SimulationError(f"no trip point of latch {latch} found near {guess_mv:.1f} mV")
-    if quiet > tripped:
-        raise SimulationError(f"latch {latch} trips at {tripped:.1f} mV but not at {quiet:.1f} mV")
-    for _ in range(steps):
-        middle = 0.5 * (quiet + tripped)
-        if trips(middle):
-            tripped = middle
+                quiet[latch] = level if quiet[latch] is None else max(quiet[latch], level)
+            if quiet[latch] is not None and tripped[latch] is not None and quiet[latch] > tripped[latch]:
+                raise SimulationError(f"latch {latch} trips at {tripped[latch]:.2f} mV but not at {quiet[latch]:.2f} mV")
+
+    def width(latch):
+        if quiet[latch] is None or tripped[latch] is None:
+            return np.inf
+        return tripped[latch] - quiet[latch]
+
+    for _ in range(tries):
+        latch = max(guesses, key=width)
+        if width(latch) <= resolution_mv:
+            return {name: 0.5 * (quiet[name] + tripped[name]) for name in guesses}
+        if quiet[latch] is None and tripped[latch] is None:
+            level = guesses[latch]
+        elif quiet[latch] is None:
+            level = tripped[latch] - reach[latch]
+            reach[latch] *= 2
+        elif tripped[latch] is None:
+            level = quiet[latch] + reach[latch]
+            reach[latch] *= 2
         else:
-            quiet = middle
-    return 0.5 * (quiet + tripped)
+            level = 0.5 * (quiet[latch] + tripped[latch])
+        record(level, decide(level))
+    unresolved = [latch for latch in guesses if width(latch) > resolution_mv]
+    raise NoTripPoint(f"no trip point of latch {', '.join(unresolved)} within {tries} runs")
+
+
+def steady_trip_points(bench, resistance, guesses, window_mv, resolution_mv):
+    """Trip points of the latches in guesses, well-referred in mV, from the bench's steady decisions."""
+    latches = "".join(sorted(guesses))
+    return trip_points(lambda level: bench.steady_trips(level * 1e-3 / resistance, latches)[0],
+                       guesses, window_mv, resolution_mv)

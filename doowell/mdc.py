@@ -1,46 +1,96 @@
 """Minimum detected current of a well pulse, worst over its phase against the clock, and the alarm latency."""
 import argparse
+import math
 
 from . import results, signals
-from .bench import PERIOD, ChannelBench, report, rising_edge
+from .bench import PERIOD, STEADY, ChannelBench, falling_edge, report
 
 COARSE_PHASES = 8
 COARSE_STEPS = 4
-FINE_STEPS = 6
+CLIMB_STEPS = 4  # phase steps of 1/16 down to 1/128 of the period around the worst
+RESOLUTION = 1 / 160  # amplitude resolution, as a share of the upper bound
 LATENCY_AMP = 40e-6
 
 
-def sweep(bench, width, high):
-    """Bisection at each phase; returns the detected amplitude and the latency at 40 uA per phase."""
-    latency = {}
+class PhaseSweep:
+    """Smallest detected amplitude at each phase of the strike's start against the clock.
 
-    def threshold(phase, steps):
-        start = rising_edge(2) + phase * PERIOD
+    Phase 0 is latch B's third decision after the operating point, so every decision that can see
+    the strike is the fourth or later.
+    """
 
-        def detects(amp):
-            cycles = bench.strike(amp, start, width)
-            if abs(amp - LATENCY_AMP) < 1e-12:
-                latency[phase] = cycles
-            return cycles is not None
+    def __init__(self, bench, width, high, coarse_steps=COARSE_STEPS, climb_steps=CLIMB_STEPS):
+        self.coarse_steps = coarse_steps
+        self.climb_steps = climb_steps
+        self.bench = bench
+        self.width = width
+        self.high = high
+        self.amplitude = {}  # at the fine resolution
+        self.latency = {}
 
-        found = signals.bisect(detects, 0.0, high, steps)
-        if phase not in latency and abs(width - 10e-9) < 1e-15:
-            cycles = bench.strike(LATENCY_AMP, start, width)
-            latency[phase] = cycles
-        return found
+    def detects(self, phase, amp):
+        cycles = self.bench.strike(amp, falling_edge(STEADY - 1) + phase * PERIOD, self.width)
+        if abs(amp - LATENCY_AMP) < 1e-12:
+            self.latency[phase] = cycles
+        return cycles is not None
 
-    amplitude = {}
-    for index in range(COARSE_PHASES):
-        amplitude[index / COARSE_PHASES] = threshold(index / COARSE_PHASES, COARSE_STEPS)
-    worst_phase, _ = signals.worst(amplitude)
-    step = 1.0 / COARSE_PHASES
-    before = amplitude[(worst_phase - step) % 1.0]
-    after = amplitude[(worst_phase + step) % 1.0]
-    toward = 1 if after >= before else -1
-    for offset in (-step / 2, step / 2, toward * step / 4):
-        phase = (worst_phase + offset) % 1.0
-        amplitude[phase] = threshold(phase, FINE_STEPS)
-    return amplitude, latency
+    def threshold(self, phase, low, high, resolution):
+        """Smallest detected amplitude at one phase within resolution.
+
+        An end of the bracket is tried only when the bisection never moved it, and the bracket
+        widens when that end proves wrong.
+        """
+        phase %= 1.0
+        detected = missed = False
+        while True:
+            while high - low > resolution:
+                middle = 0.5 * (low + high)
+                if self.detects(phase, middle):
+                    high, detected = middle, True
+                else:
+                    low, missed = middle, True
+            if not detected:
+                if self.detects(phase, high):
+                    detected = True
+                elif high >= self.high:
+                    raise signals.MeasurementError(f"no detection at phase {phase:.4f} up to {self.high:g} A")
+                else:
+                    low, high, missed = high, min(self.high, high + 2 * (high - low) + resolution), True
+                    continue
+            if not missed and low > 0.0:
+                if self.detects(phase, low):
+                    low, high = max(0.0, low - 2 * (high - low) - resolution), low
+                    continue
+            return high
+
+    def run(self):
+        step = 1.0 / COARSE_PHASES
+        margin = self.high / 2 ** self.coarse_steps
+        coarse = {index * step: self.threshold(index * step, 0.0, self.high, margin)
+                  for index in range(COARSE_PHASES)}
+
+        # FINE AMPLITUDE AT THE WORST COARSE PHASES
+        resolution = self.high * RESOLUTION
+        _, top = signals.worst(coarse)
+        for phase, found in coarse.items():
+            if found >= top - margin:
+                self.amplitude[phase] = self.threshold(phase, max(0.0, found - 2 * margin), found, resolution)
+
+        # HILL CLIMB AROUND THE WORST PHASE
+        phase, worst = signals.worst(self.amplitude)
+        for climb in range(self.climb_steps):
+            step /= 2
+            margin = max(2 * resolution, margin / 2)
+            for neighbour in (phase - step, phase + step):
+                neighbour %= 1.0
+                if neighbour not in self.amplitude:
+                    self.amplitude[neighbour] = self.threshold(neighbour, max(0.0, worst - 2 * margin),
+                                                               worst + margin, resolution)
+            phase, worst = signals.worst(self.amplitude)
+        self.amplitude.update({key: value for key, value in coarse.items() if key not in self.amplitude})
+        if phase not in self.latency and self.width >= 1e-9:
+            self.detects(phase, LATENCY_AMP)
+        return phase, worst
 
 
 def main():
@@ -50,22 +100,22 @@ def main():
     width = results.spice_number(args.width)
     picosecond = width < 1e-9
     bench = ChannelBench("picosecond" if picosecond else "mdc", saves=("tripa", "tripb", "alarm", "well"))
-    search = bench.staircase()
+    search = bench.search()
     bench.set_codes(search["a"][0], search["b"][0])
-    high = 6e-3 if picosecond else 80e-6
-    amplitude, latency = sweep(bench, width, high)
-    phase, worst = signals.worst(amplitude)
+    # the 100 ps row is a stretch row, so its sweep stops two phase steps sooner
+    sweep = PhaseSweep(bench, width, 6e-3, 3, 2) if picosecond else PhaseSweep(bench, width, 80e-6)
+    phase, worst = sweep.run()
     figures = {"code_a": search["a"][0], "code_b": search["b"][0], "worst_phase": phase, "runs": bench.runs}
-    notes = [f"phase {key:.4f} of the period: {value * 1e6:.2f} uA" for key, value in sorted(amplitude.items())]
+    notes = [f"phase {key:.4f} of the period: {value * 1e6:.2f} uA" for key, value in sorted(sweep.amplitude.items())]
     if picosecond:
         figures["min_detect_pc"] = worst * width * 1e12
     else:
         figures["min_detect_ua"] = worst * 1e6
-        missed = [key for key, value in latency.items() if value is None]
+        missed = [key for key, value in sweep.latency.items() if value is None]
         if missed:
-            notes.append(f"40 uA not detected within 3 cycles at phases {missed}; latency printed as 99")
-        figures["latency_cycles"] = 99 if missed else max(latency.values())
-    report(figures, notes)
+            notes.append(f"40 uA not detected within 2 cycles at phases {missed}; latency printed as 99")
+        figures["latency_cycles"] = 99 if missed else max(sweep.latency.values())
+    report(figures, notes + ["a detection counts only when ALARM rises within two cycles of the pulse start"])
 
 
 if __name__ == "__main__":

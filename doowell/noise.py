@@ -2,11 +2,10 @@
 import math
 import os
 
-from .bench import ChannelBench, report
-from .strongarm import offset
+from .bench import GUARD, ChannelBench, report
+from .strongarm import FINE_MV, trip_point
 
 BOLTZMANN = 1.380649e-23
-GUARD = 8
 LOW_CODE = 12
 
 
@@ -41,11 +40,11 @@ def resistor_noise_ratio(bench, resistance):
 
 
 def main():
-    bench = ChannelBench("noise", saves=("tripa", "tripb", "well", "xch.inw", "xch.inr"))
+    bench = ChannelBench("noise", saves=("tripa", "tripb", "well", "xch.inw", "xch.inr"), solver="sparse")
     gain = follower_gain(bench)
     resistance = bench.well_resistance()
-    low = offset(bench, resistance, LOW_CODE, LOW_CODE, 0.0)
-    high = offset(bench, resistance, LOW_CODE + GUARD, LOW_CODE, GUARD * 6.5)
+    low = trip_point(bench, resistance, LOW_CODE, LOW_CODE + GUARD, 0.0, 16.0, FINE_MV)
+    high = trip_point(bench, resistance, LOW_CODE + GUARD, LOW_CODE + GUARD, GUARD * 6.5, 16.0, FINE_MV)
     guard_mv = high - low
     bench.set_well()
     bench.session.command("delete all")  # the deck's .save list leaves .noise nothing to write

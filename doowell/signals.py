@@ -68,39 +68,24 @@ def average(time, value, start, stop):
     return float(np.trapezoid(np.interp(grid, time, value), grid) / (stop - start))
 
 
-def trim_search(trips, guard=8):
-    """Final code from the trips read at codes 31, 30, ... 0, as the calibrator finds it.
+def trim_search(trips, guard=8, start=31):
+    """Final code from the trips read at codes start, start - 1, ..., as the calibrator finds it.
 
-    Returns (final code, trip code or None, error flag).
+    Returns (final code, trip code or None, error flag). Reads that stop above code 0 without a
+    trip give (None, None, False), since the calibrator's result is not known yet.
     """
     trips = [bool(trip) for trip in trips]
-    if len(trips) != 32:
-        raise MeasurementError(f"a trim staircase has 32 reads, not {len(trips)}")
+    if not 0 <= start <= 31 or not 1 <= len(trips) <= start + 1:
+        raise MeasurementError(f"a trim staircase from code {start} has 1 to {start + 1} reads, not {len(trips)}")
     for step, tripped in enumerate(trips):
-        code = 31 - step
+        code = start - step
         if tripped:
             if code > 31 - guard:
                 return 31, code, True
             return code + guard, code, False
+    if len(trips) < start + 1:
+        return None, None, False
     return guard, None, True
-
-
-def staircase_threshold(times, well, trips):
-    """Well level at which a rising staircase first trips, midway between the last quiet and first tripped read."""
-    well = np.asarray(well, dtype=float)
-    trips = np.asarray(trips, dtype=bool)
-    if len(well) != len(trips) or len(well) < 2:
-        raise MeasurementError("staircase reads and well levels differ in number")
-    if np.any(np.diff(np.asarray(times, dtype=float)) <= 0):
-        raise MeasurementError("staircase reads are not in time order")
-    if np.any(np.diff(well) <= 0):
-        raise MeasurementError("the well staircase does not rise")
-    if trips[0]:
-        raise MeasurementError("the latch trips at the bottom of the staircase")
-    if not trips.any():
-        raise MeasurementError("the latch never trips on the staircase")
-    first = int(np.argmax(trips))
-    return 0.5 * (well[first - 1] + well[first])
 
 
 def worst(values, key=max):
@@ -133,3 +118,35 @@ def slope(x, y):
     if len(x) != len(y) or len(x) < 2 or np.ptp(x) == 0:
         raise MeasurementError("a slope needs two distinct points or more")
     return float(np.polyfit(x, y, 1)[0])
+
+
+def guard_figures(trip_points, balance, guard=8, span=6, window=2):
+    """Trim figures from the trip point in mV at each code, around the balance code.
+
+    lsb is the mean step over the guard above the balance. The guard sum S(c) is the trip point at
+    c + guard less the one at c, and guard_slope is the largest change of S per code of trip code
+    over balance - span to balance + span, each a least-squares slope over the codes within window
+    of it, since a single trip point carries about half a millivolt of simulation noise.
+    """
+    low, high = balance - span - window, balance + span + window
+    needed = range(low, high + guard + 1)
+    missing = [code for code in needed if code not in trip_points]
+    if missing:
+        raise MeasurementError(f"no trip point at codes {missing[0]} to {missing[-1]}")
+    level = {code: float(trip_points[code]) for code in needed}
+    if np.any(np.diff([level[code] for code in needed]) <= 0):
+        raise MeasurementError("trip points do not rise with the code")
+    total = {code: level[code + guard] - level[code] for code in range(low, high + 1)}
+    slopes = {}
+    for code in range(balance - span, balance + span + 1):
+        near = range(code - window, code + window + 1)
+        slopes[code] = slope(list(near), [total[other] for other in near])
+    steepest = max(slopes, key=lambda code: abs(slopes[code]))
+    return {
+        "lsb": (level[balance + guard] - level[balance]) / guard,
+        "step_balance": level[balance + 1] - level[balance],
+        "guard_slope": abs(slopes[steepest]),
+        "guard_slope_code": steepest,
+        "guard_low": total[balance - span],
+        "guard_high": total[balance + span],
+    }

@@ -7,53 +7,70 @@ from doowell.ngspice import SimulationError
 class FakeLatches:
     """Latch A trips above 47.3 mV and latch B above -12.0 mV of well voltage."""
 
-    def __init__(self):
+    def __init__(self, thresholds=None):
+        self.thresholds = thresholds or {"a": 47.3, "b": -12.0}
         self.runs = 0
 
-    def dc_trip(self, latch, current):
+    def __call__(self, level):
         self.runs += 1
-        well = current * 10e3
-        return well > {"a": 47.3e-3, "b": -12.0e-3}[latch], well
+        return {latch: level > threshold for latch, threshold in self.thresholds.items()}
 
 
-def test_trip_point_finds_a_known_threshold():
+def test_trip_points_find_known_thresholds():
     latches = FakeLatches()
-    assert bench.trip_point(latches, "a", 10e3, 50.0, 32.0, 6) == pytest.approx(47.3, abs=0.3)
-    assert latches.runs == 8
+    found = bench.trip_points(latches, {"a": 50.0, "b": 50.0}, 32.0, 0.5)
+    assert found["a"] == pytest.approx(47.3, abs=0.25)
+    assert found["b"] == pytest.approx(-12.0, abs=0.25)
+    assert latches.runs <= 18
 
 
-def test_trip_point_moves_its_window_either_way():
-    assert bench.trip_point(FakeLatches(), "b", 10e3, 50.0, 24.0, 6) == pytest.approx(-12.0, abs=0.2)
-    assert bench.trip_point(FakeLatches(), "a", 10e3, -40.0, 24.0, 6) == pytest.approx(47.3, abs=0.2)
+def test_trip_points_share_runs_between_latches():
+    close = {"a": 47.3, "b": 52.1}
+    together = FakeLatches(close)
+    bench.trip_points(together, {"a": 50.0, "b": 50.0}, 16.0, 0.5)
+    alone = FakeLatches({"a": 47.3})
+    bench.trip_points(alone, {"a": 50.0}, 16.0, 0.5)
+    assert together.runs < 2 * alone.runs
 
 
-def test_trip_point_at_a_window_edge():
-    class Edge(FakeLatches):
-        def dc_trip(self, latch, current):
-            return current * 10e3 > 25.5e-3, current * 10e3
+def test_trip_points_in_both_orders():
+    first = bench.trip_points(FakeLatches({"a": 41.0, "b": 58.0}), {"a": 50.0, "b": 50.0}, 16.0, 0.25)
+    second = bench.trip_points(FakeLatches({"a": 58.0, "b": 41.0}), {"a": 50.0, "b": 50.0}, 16.0, 0.25)
+    assert first["a"] == pytest.approx(second["b"], abs=0.25)
+    assert first["b"] == pytest.approx(second["a"], abs=0.25)
+    assert first["b"] - first["a"] == pytest.approx(17.0, abs=0.3)
 
-    assert bench.trip_point(Edge(), "a", 10e3, 50.0, 48.0, 6) == pytest.approx(25.5, abs=0.4)
+
+def test_trip_points_widen_far_from_the_guess():
+    found = bench.trip_points(FakeLatches({"a": -91.0}), {"a": 50.0}, 8.0, 0.5)
+    assert found["a"] == pytest.approx(-91.0, abs=0.25)
 
 
-def test_trip_point_fails_without_a_trip():
-    class Quiet(FakeLatches):
-        def dc_trip(self, latch, current):
-            return False, current * 10e3
+def test_trip_points_fail_without_a_trip_or_out_of_order():
+    with pytest.raises(SimulationError):
+        bench.trip_points(lambda level: {"a": False}, {"a": 50.0}, 24.0, 0.5)
+
+    def not_monotonic(level):
+        return {"a": 47.3 < level < 55.0, "b": level > 62.0}
 
     with pytest.raises(SimulationError):
-        bench.trip_point(Quiet(), "a", 10e3, 50.0, 24.0, 4)
+        bench.trip_points(not_monotonic, {"a": 50.0, "b": 50.0}, 16.0, 0.5)
 
 
-def test_staircase_bits_count_down():
-    first = 17.8e-9
+def codes_read(start, first):
     codes = []
-    for read in range(32):
+    for read in range(start + 1):
         time = first + (read - 0.5) * bench.PERIOD
         code = 0
         for bit in range(5):
-            high, low, delay, rise, fall, width, period = bench.staircase_bit(bit, first)
+            initial, toggled, delay, rise, fall, width, period = bench.staircase_bit(bit, first, start)
             phase = (time - delay) % period if time >= delay else None
-            level = high if phase is None or phase >= width + rise else low
+            level = toggled if phase is not None and phase < width + rise else initial
             code |= int(level) << bit
         codes.append(code)
-    assert codes == list(range(31, -1, -1))
+    return codes
+
+
+@pytest.mark.parametrize("start", [31, 20, 16, 13, 1, 0])
+def test_staircase_bits_count_down(start):
+    assert codes_read(start, 17.8e-9) == list(range(start, -1, -1))

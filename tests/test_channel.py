@@ -39,7 +39,11 @@ def scenario(**change):
         columns[name] = square(time, times, start)
     columns["v(xch.inw)"] = np.full_like(time, 0.7)
     columns["v(xch.inr)"] = np.full_like(time, 0.69)
-    columns["i(vdd)"] = np.full_like(time, -20e-6)
+    # different supply currents in calibration, idle and after the strike catch a wrong power window
+    supply = np.full_like(time, -45e-6)
+    supply[time >= done] = -20e-6
+    supply[time >= PLAN["tidle"] + channel.IDLE_CYCLES * T] = -70e-6
+    columns["i(vdd)"] = supply
     return columns
 
 

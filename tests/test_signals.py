@@ -60,20 +60,17 @@ def test_trim_search_gives_the_calibrator_code():
     assert signals.trim_search([code <= 25 for code in range(31, -1, -1)]) == (31, 25, True)
     assert signals.trim_search([code <= 23 for code in range(31, -1, -1)]) == (31, 23, False)
     with pytest.raises(MeasurementError):
-        signals.trim_search([True] * 31)
+        signals.trim_search([True] * 33)
+    with pytest.raises(MeasurementError):
+        signals.trim_search([])
 
 
-def test_staircase_threshold():
-    times = np.arange(10.0)
-    well = 0.010 + 0.002 * times
-    trips = well > 0.0245
-    assert signals.staircase_threshold(times, well, trips) == pytest.approx(0.025)
+def test_trim_search_from_a_start_code():
+    assert signals.trim_search([code <= 13 for code in range(20, 4, -1)], 8, 20) == (21, 13, False)
+    assert signals.trim_search([code <= 2 for code in range(20, 4, -1)], 8, 20) == (None, None, False)
+    assert signals.trim_search([False] * 21, 8, 20) == (8, None, True)
     with pytest.raises(MeasurementError):
-        signals.staircase_threshold(times, well, np.zeros(10, bool))
-    with pytest.raises(MeasurementError):
-        signals.staircase_threshold(times, well, np.ones(10, bool))
-    with pytest.raises(MeasurementError):
-        signals.staircase_threshold(times, well[::-1], trips)
+        signals.trim_search([False] * 22, 8, 20)
 
 
 def test_worst_in_both_orders():
@@ -96,3 +93,38 @@ def test_slope_sign_and_size():
     assert signals.slope([2, 1, 0], [13.0, 6.5, 0.0]) == pytest.approx(6.5)
     with pytest.raises(MeasurementError):
         signals.slope([1, 1], [0, 1])
+
+
+def test_guard_figures_of_a_linear_and_a_square_trim():
+    linear = {code: 6.5 * (code - 12) - 2.0 for code in range(32)}
+    out = signals.guard_figures(linear, 12)
+    assert out["lsb"] == pytest.approx(6.5)
+    assert out["step_balance"] == pytest.approx(6.5)
+    assert out["guard_slope"] == pytest.approx(0.0, abs=1e-9)
+    bent = {code: 6.5 * (code - 12) + 0.25 * (code - 12) ** 2 for code in range(32)}
+    out = signals.guard_figures(bent, 12)
+    assert out["guard_slope"] == pytest.approx(0.25 * 2 * 8)  # d/dc of 8-step sum of a c^2 term
+    assert out["lsb"] == pytest.approx(6.5 + 0.25 * 8)
+    falling = {code: -value for code, value in bent.items()}
+    with pytest.raises(MeasurementError):
+        signals.guard_figures(falling, 12)
+
+
+def test_guard_slope_picks_the_steepest_either_way():
+    base = {code: 6.5 * code for code in range(32)}
+    low = {**base, **{code: 6.5 * code + 3.0 for code in range(10)}}   # a jump below code 10
+    high = {**base, **{code: 6.5 * code + 3.0 for code in range(22, 32)}}  # a jump above code 21
+    assert signals.guard_figures(low, 12)["guard_slope"] == pytest.approx(0.9)
+    assert signals.guard_figures(high, 12)["guard_slope"] == pytest.approx(0.9)
+
+
+def test_guard_slope_smooths_one_noisy_point():
+    noisy = {code: 6.5 * code for code in range(32)}
+    noisy[20] += 1.0
+    assert signals.guard_figures(noisy, 12)["guard_slope"] < 0.35
+
+
+def test_guard_figures_need_every_code_of_the_span():
+    partial = {code: 6.5 * code for code in range(26)}
+    with pytest.raises(MeasurementError):
+        signals.guard_figures(partial, 12)
