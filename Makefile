@@ -12,7 +12,7 @@ KIT_CELLS := sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__inv_1
 
 XSCHEM = mkdir -p "$$HOME/.xschem" && xschem --rcfile $(XSCHEMRC) -n -s -q -x
 
-.PHONY: all netlists cosim test channel clean
+.PHONY: all netlists cosim test channel clean schematics
 all: netlists build/lib/kitcells.spice cosim
 
 netlists: $(SIM_NETLISTS) $(LVS_NETLISTS)
@@ -28,6 +28,11 @@ build/lvs/%.spice: cells/%.sch
 	@mkdir -p build/lvs
 	$(XSCHEM) --tcl 'set undo_type memory; set top_is_subckt 1; set lvs_ignore 1; set lvs_netlist 1' -o build/lvs -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
+
+# GENERATED SCHEMATIC
+# cells/strongarm.sch is committed; this target rewrites it from its table of devices.
+schematics:
+	$(PYTHON) scripts/strongarm_cell.py > cells/strongarm.sch
 
 # KIT CELLS FOR THE BENCH FIXTURES
 build/lib/kitcells.spice: $(KIT_SC) scripts/kit_cells.py

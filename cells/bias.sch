@@ -11,12 +11,12 @@ C {devices/ipin.sym} 40 90 0 0 {name=p4 lab=EN}
 C {devices/opin.sym} 40 120 0 0 {name=p5 lab=VBP}
 C {devices/opin.sym} 40 150 0 0 {name=p6 lab=VBPC}
 T {MIRROR INPUT} 300 190 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 240 0 0 {name=MB1 L=1 W=4 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 240 0 0 {name=MB1 L=3 W=12 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 210 0 0 {name=l1 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 280 240 0 1 {name=l2 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 320 270 0 0 {name=l3 sig_type=std_logic lab=mirror}
 C {devices/lab_pin.sym} 320 240 0 0 {name=l4 sig_type=std_logic lab=VDD}
-T {four fingers for 2u, the follower source has nine} 260 285 0 0 0.15 0.15 {}
+T {four fingers for 2u, the follower source has nine of the same size} 260 285 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 560 240 0 0 {name=MB2 L=0.5 W=4 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 580 210 0 0 {name=l5 sig_type=std_logic lab=mirror}
 C {devices/lab_pin.sym} 540 240 0 1 {name=l6 sig_type=std_logic lab=VBPC}

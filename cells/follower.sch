@@ -12,12 +12,12 @@ C {devices/ipin.sym} 40 120 0 0 {name=p5 lab=EN}
 C {devices/ipin.sym} 40 150 0 0 {name=p6 lab=IN}
 C {devices/opin.sym} 40 180 0 0 {name=p7 lab=OUT}
 T {CASCODE CURRENT SOURCE} 300 220 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 270 0 0 {name=MC1 L=1 W=9 nf=9 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 270 0 0 {name=MC1 L=3 W=27 nf=9 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 240 0 0 {name=l1 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 280 270 0 1 {name=l2 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 320 300 0 0 {name=l3 sig_type=std_logic lab=source}
 C {devices/lab_pin.sym} 320 270 0 0 {name=l4 sig_type=std_logic lab=VDD}
-T {nine fingers of the bias unit, 4.5u} 260 315 0 0 0.15 0.15 {}
+T {nine fingers of the bias unit, 4.5u, long so the two followers match} 260 315 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 560 270 0 0 {name=MC2 L=0.5 W=9 nf=9 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 580 240 0 0 {name=l5 sig_type=std_logic lab=source}
 C {devices/lab_pin.sym} 540 270 0 1 {name=l6 sig_type=std_logic lab=VBPC}
@@ -25,12 +25,12 @@ C {devices/lab_pin.sym} 580 300 0 0 {name=l7 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 580 270 0 0 {name=l8 sig_type=std_logic lab=VDD}
 T {low Vt cascode, short to save headroom} 520 315 0 0 0.15 0.15 {}
 T {SOURCE FOLLOWER} 300 440 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 490 0 0 {name=MF L=2 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 490 0 0 {name=MF L=6 W=3.75 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 320 460 0 0 {name=l9 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 280 490 0 1 {name=l10 sig_type=std_logic lab=IN}
 C {devices/lab_pin.sym} 320 520 0 0 {name=l11 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 320 490 0 0 {name=l12 sig_type=std_logic lab=OUT}
-T {own well on OUT, narrow to lift INW to a 6.5 mV latch step} 260 535 0 0 0.15 0.15 {}
+T {own well on OUT, W/L lifts INW near 1 V, long so the pair matches} 260 535 0 0 0.15 0.15 {}
 T {OUTPUT CLAMP} 300 660 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 710 0 0 {name=MIP L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 680 0 0 {name=l13 sig_type=std_logic lab=VDD}

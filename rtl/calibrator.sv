@@ -1,6 +1,6 @@
 // Start-up trim search for the two skewed StrongARM latches of the Doowell channel.
 module calibrator #(
-    parameter int GUARD   = 8,  // codes added to a confirmed trip
+    parameter int GUARD   = 9,  // codes added to a confirmed trip
     parameter int CONFIRM = 4,  // reads between a trip and its confirming read
     parameter int DISCARD = 2,  // reads dropped after the settle
     parameter int SETTLE  = 8   // cycles after EN rises before reads count

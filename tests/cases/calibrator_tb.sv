@@ -5,6 +5,7 @@ module calibrator_tb;
     localparam real PERIOD = 25.0;
     localparam int LIMIT_CYCLES = 64;
     localparam int SETTLE = 8;
+    localparam int GUARD = 9;
     localparam int NEVER = -1;
 
     logic       CLK = 1'b0;
@@ -74,19 +75,19 @@ module calibrator_tb;
     end
 
     // Every code change during a search is one step down, except the final guard step
-    // (8 up, or 31 at the top).
+    // (GUARD up, or 31 at the top).
     int bad_steps = 0;
     logic [4:0] last_a = 5'd31, last_b = 5'd31;
 
     always @(TRIMA) begin
-        if (RST_N && EN && !CAL_DONE && TRIMA != last_a - 5'd1 && TRIMA != last_a + 5'd8
+        if (RST_N && EN && !CAL_DONE && TRIMA != last_a - 5'd1 && TRIMA != last_a + 5'(GUARD)
             && TRIMA != 5'd31)
             bad_steps++;
         last_a = TRIMA;
     end
 
     always @(TRIMB) begin
-        if (RST_N && EN && !CAL_DONE && TRIMB != last_b - 5'd1 && TRIMB != last_b + 5'd8
+        if (RST_N && EN && !CAL_DONE && TRIMB != last_b - 5'd1 && TRIMB != last_b + 5'(GUARD)
             && TRIMB != 5'd31)
             bad_steps++;
         last_b = TRIMB;
@@ -158,40 +159,40 @@ module calibrator_tb;
         set_latches(12, 9);
         reset_and_release();
         wait_done();
-        expect_result("normal", 20, 17, 1'b0);
+        expect_result("normal", 12 + GUARD, 9 + GUARD, 1'b0);
 
         // One false trip on each latch during the search
         set_latches(12, 9);
         set_strike(22, 1);
         reset_and_release();
         wait_done();
-        expect_result("false_trip", 20, 17, 1'b0);
+        expect_result("false_trip", 12 + GUARD, 9 + GUARD, 1'b0);
 
         // A strike over four decisions ends before the confirming read
         set_latches(12, 9);
         set_strike(22, 4);
         reset_and_release();
         wait_done();
-        expect_result("long_strike", 20, 17, 1'b0);
+        expect_result("long_strike", 12 + GUARD, 9 + GUARD, 1'b0);
 
         // No trip down to code 0
         set_latches(NEVER, 9);
         reset_and_release();
         wait_done();
-        expect_result("no_trip", 8, 17, 1'b1);
+        expect_result("no_trip", GUARD, 9 + GUARD, 1'b1);
 
         // Trip above the guard limit
         set_latches(12, 26);
         reset_and_release();
         wait_done();
-        expect_result("trip_high", 20, 31, 1'b1);
+        expect_result("trip_high", 12 + GUARD, 31, 1'b1);
 
         // Last code that fits the guard, and the first that does not
-        set_latches(23, 24);
+        set_latches(31 - GUARD, 32 - GUARD);
         reset_and_release();
         wait_done();
         expect_result("guard_limit", 31, 31, 1'b1);
-        set_latches(23, 23);
+        set_latches(31 - GUARD, 31 - GUARD);
         reset_and_release();
         wait_done();
         expect_result("guard_fit", 31, 31, 1'b0);
@@ -200,7 +201,7 @@ module calibrator_tb;
         set_latches(0, 0);
         reset_and_release();
         wait_done();
-        expect_result("longest", 8, 8, 1'b0);
+        expect_result("longest", GUARD, GUARD, 1'b0);
 
         // EN cycled low and high after calibration
         set_latches(12, 9);
@@ -236,7 +237,7 @@ module calibrator_tb;
         cycles = 0;
         bad_steps = 0;
         wait_done();
-        check("en_restart", kept && CAL_DONE && !CLR && TRIMA == 20 && TRIMB == 17 && !CAL_ERR
+        check("en_restart", kept && CAL_DONE && !CLR && TRIMA == 12 + GUARD && TRIMB == 9 + GUARD && !CAL_ERR
               && cycles <= LIMIT_CYCLES, outputs());
 
         // Reset during the search
@@ -250,7 +251,7 @@ module calibrator_tb;
         cycles = 0;
         bad_steps = 0;
         wait_done();
-        check("reset_mid", kept && CAL_DONE && !CLR && TRIMA == 20 && TRIMB == 17 && !CAL_ERR
+        check("reset_mid", kept && CAL_DONE && !CLR && TRIMA == 12 + GUARD && TRIMB == 9 + GUARD && !CAL_ERR
               && cycles <= LIMIT_CYCLES, outputs());
 
         $display("failures = %0d", failures);
