@@ -1,35 +1,190 @@
 Design notes
 ============
 
-The channel is a first cut at transistor level in SKY130. Each note below is a failure we met, with
-its cause and its fix. Figures are from schematic simulations with ngspice 45, through
-``signoff sim`` unless another run is named.
+The channel is at transistor level in SKY130, schematic only. Each note below is a failure we met,
+with its cause and its fix. Figures are from schematic simulations with ngspice 45, through
+``signoff sim`` at one corner unless another run is named. Figures marked probe come from a design
+probe: the project's bench code run on a netlist with one block changed, outside the repository.
+Such a probe does not land, and its figures only rank the attempts.
 
-Trim step below plan
---------------------
+Steady decisions
+----------------
 
-The first channel calibrated, but the well-referred threshold at tt came out at 40.9 mV (latch A)
-and 38.6 mV (latch B) in the threshold bench, and 42.7 mV and 38.6 mV at ff_hot. The trim step was
-about 5.3 mV, not 6.5 mV. The latch was sized against a follower gain of 0.85, but the followers
-give 0.99, and each side carried two unit widths of main device that diluted the step.
+A latch's first decision after the operating point is not its steady behaviour. The trim latches
+still hold their operating-point state until the other latch's first VALID, and the followers have
+seen no kick. Every trip point, step and threshold is now read at the fourth decision or later,
+with the codes and the well current steady from the operating point.
 
-- Attempt 1: the main devices were held off as drain-load dummies and the follower's source device
-  was narrowed from 4 um to 2.5 um, to lift INW and INR and with them the pair's overdrive. The
-  step grew too much and became uneven over the code range, since the well side keeps few active
-  units at high codes. The nominal thresholds were 74.6 and 52.2 mV at tt, 64.3 and 59.1 mV at
-  ss_cold, and 67.1 and 54.0 mV at ff_hot (latch A and latch B).
-- Attempt 2, kept: the main devices are active again and the follower stays at 2.5 um. The nominal
-  thresholds are 56.4 and 44.4 mV at tt, 39.9 and 44.4 mV at ss_cold, and 47.4 and 45.9 mV at
-  ff_hot, from one threshold bench run without mismatch at each corner. Where the means over
-  mismatch miss 40 to 60 mV, the row stays in ``signoff/pending``.
+- One probe at tt read latch A both ways on the design with the twelve-unit main device. At the
+  trip code (12) the first decision gave 20.1 mV against 0.97 mV steady, and at the final code
+  (20) 45.0 mV against 42.8 mV.
+- A well pulse in mdc starts after the third decision of each latch, so every decision that can
+  see it is the fourth or later.
 
-The two latches differ by more than one step at the same corner because each one samples about
-1 ns after the other has started its reset, and the reset kick on INW and INR depends on the other
-latch's code. The strongarm bench measures this as ``neighbour_shift_mv``.
+Latches that flip between events
+--------------------------------
 
-The step tracks well over corners because both the follower and the input pair are low-threshold
-devices (DR-1). The follower overdrive against the pair's threshold was 0.31, 0.33 and 0.30 V at
-tt, ss_cold and ff_hot in the follower's own test deck.
+With a largest time step of 1 ns, a latch that had decided could flip to its other state in the
+quiet stretch that follows, with no node moving. In one mismatch sample at tt the decisions
+alternated over a 30 mV band of well levels, and 7 of 30 threshold samples failed their bisection
+because a latch tripped at a lower level and not at a higher one. The flip did not depend on device
+bypass. A largest step of 0.25 ns removes it, with monotonic decisions from the first steady trip
+up, and every transient of the benches now uses it. Trapezoidal integration moved trip points by
+0.5 to 1.3 mV against gear, and a relative tolerance of 2e-3 by up to 2.8 mV, so both stay at the
+defaults of the first cut (gear, 1e-3).
+
+Simulation time
+---------------
+
+- With ``.tran 20p``, ngspice took the step as its largest time step, which gave about 1250 points a
+  cycle. The benches give the largest step explicitly.
+- With trapezoidal integration the trim staircase stopped with "Timestep too small" on a code
+  edge. Gear integration runs it through.
+- The session wrapper did not treat "Timestep too small" as a failure, so a cut-off transient
+  was read. It now fails on any aborted analysis.
+- A 100 ps strike could be stepped over entirely, so the strike edges are marked by a pulse
+  source that is connected to no circuit node.
+- Reloading the deck for each run cost about 1.7 s of parsing. Sources are altered in place,
+  and every run starts from the operating point.
+- KLU and device bypass cut a cycle of the first cut from 1.18 s to 0.65 s of CPU at tt with the
+  same figures in the channel bench, so every transient bench uses both. The noise bench keeps the
+  default solver, since KLU breaks .noise.
+- Codes held by PULSE sources with edges every period put breakpoints into every cycle. Held codes
+  now have their edges past the run.
+- One switch for each binary group instead of one for each unit cut a steady run from 4.75 to
+  3.25 s of CPU, but drew 84.5 uW at tt and gave a guard slope of 4.3 mV a code, so the unit
+  switches stay.
+
+Phase generator
+---------------
+
+The first cut's phases were non-overlapping halves of the clock, so each latch's reset kick landed
+about 1 ns before the other latch decided. The phase generator now gives each latch a pulse that
+starts at its clock edge. A kit poly resistor charges a ramp that ends the pulse, and the two paths
+are built alike, with a pass gate standing in for the second inverter on one side.
+
+- res_xhigh_po set the pulse in the first version. It is replaced by res_high_po of 340 um, since
+  res_xhigh_po loses its temperature coefficient in ngspice. An always-on PMOS in its place gave
+  3.2 ns at ff_hot, since its current rises by about 45% from 1.8 to 1.98 V.
+- A driver of 1.5 um left a PHI rise of 0.41 ns at ss_cold, and the step there fell by 14% against
+  ideal edges (probe). The driver is now 3 um.
+- Pulse widths from the phases bench are 4.05 and 4.03 ns at tt (PHIA, PHIB). The skew between
+  the two phases' delays is 0.001 ns at tt. At ss_cold and ff_hot, with the 1.5 um driver, the
+  pulses were 5.15 and 3.66 ns and the skew 0.016 and 0.012 ns.
+- The phase generator draws 13.9 uW at tt on its own supply with the 1.5 um driver, and leaks
+  0.31 nA at ff_hot with CLK and EN low.
+
+The other latch's code in the kick
+----------------------------------
+
+With the first cut's source-leg switches, the off units of the other latch float, so its gate load
+on INW and INR depends on its code and each latch's own kick turns differential. With ideal 4 ns
+pulses the trip point moved by 7.8 mV at tt when the other code went from 0 to 31 (probe).
+
+- Attempt 1: each group's switch in its drain leg, 1 um a unit at L=0.5. The move fell to 2.2 mV,
+  but the switches' channel charge swung the supply on every cycle and the latches drew 24 uW more
+  (probe).
+- Attempt 2, kept: switches of 0.45 by 0.15 um. The move was 2.5 mV with the first cut's units,
+  and 0.09 mV once the units were 0.3 um long (probe).
+
+Carry steps from group switches
+-------------------------------
+
+With one switch for each binary group, the kit's finger-count junction areas gave the 16-unit group
+less leg capacitance per unit than the single unit, and the step at the 15 to 16 carry was 7.8 mV
+against 5 mV around it (tt, twelve-unit main device). One switch for every unit gave 5.1 mV.
+
+Front end offset shared by both latches
+---------------------------------------
+
+In the first mismatch runs of the new pair the two latches' untrimmed thresholds moved together,
+and the trip codes spread from 9 to 17 in six samples. INW minus INR with the well at rest had a
+sigma of about 10 mV over ten seeds. The low-threshold PMOS follower (1.25 by 2 um, 10.9 mV um of
+threshold mismatch in the kit) and the current sources (9 by 1 um) made it. The follower is now
+3.75 by 6 um and the current sources 27 by 3 um with the bias mirror scaled alike, which gave
+3.4 mV over the same ten seeds at the same follower output level (probe).
+
+Step against bend
+-----------------
+
+The step must give a threshold of 40 to 60 mV at the final code, and the guard sum (the threshold's
+change per code of trip code) should stay within 2 mV a code from the balance less 6 to the balance
+plus 6. Every attempt below kept the complementary trim with drain-leg switches and 4 ns pulses.
+Figures are tt, ss_cold and ff_hot from the strongarm bench unless marked probe. The early
+strongarm bench runs used a largest step of 1 ns, and their guard slopes carry the flips above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Step, mV
+     - Guard slope, mV a code
+     - Neighbour, mV
+     - Power at tt, uW
+   * - 1
+     - main device 12 units, units 0.5 by 0.3 um, tail 8 um, follower 1.5 by 2 um
+     - 5.24, 4.62, 5.45
+     - 2.90, 3.50, 2.59
+     - 1.4, 0.4, 0.6
+     - 80.5 (probe)
+   * - 2
+     - main device 16 units, follower 1.0 by 2 um
+     - 4.86, 4.27, 5.12 (probe)
+     - 0.9, 0.75, 1.2, averages over six codes (probe)
+     - 2.0, 1.6, 1.6 (probe)
+     - 83.8 (probe)
+   * - 3
+     - units 0.42 by 0.3 um, tail 6 um, follower 1.25 by 2 um, PHI driver doubled
+     - 5.90, 5.52
+     - 3.14, 4.14
+     - 0.9, 1.9
+     - 77.6 (probe)
+   * - 4, kept
+     - attempt 3 with the larger front end and no switch on the main devices
+     - 5.45, not read, 5.70
+     - 3.11, not read, 3.42
+     - 0.9, not read, 1.9
+     - 77.4
+
+Across these attempts the average slope of the guard sum stayed near 0.055 mV a code times the
+square of the step in mV, whether the step was set by the main device, the follower level or the
+unit length. Longer units (0.4 to 0.6 um) moved the neighbour figure to 2 to 4 mV, and
+degeneration in each leg raised the power without a better ratio. With a step above 5.33 mV the
+slope stays near 3 mV a code, so we took the guard G to 9 codes, where a step of 4.71 to 7.06 mV
+gives a threshold of 40 to 60 mV. The row ``guard_slope`` stays in ``signoff/pending`` with these
+three recorded attempts. A smaller untrimmed sigma is the next lever, since the threshold's spread
+from the slope scales with the spread of the trip code.
+
+Guard's unit mismatch
+---------------------
+
+The kit gives the low-threshold NMOS 5.5 mV um of threshold mismatch, against 3.4 for the regular
+device. A unit of 0.42 by 0.3 um has about 15 mV, or about 17% of unit current at the pair's
+operating point. A guard of nine codes from code 11 flips every bit, so it carries the mismatch of
+62 unit changes, about 4 mV. Regular-threshold units would halve it, but gave a step of 4.2 mV at
+tt and 3.7 mV at ss_cold (probe).
+
+Power by part
+-------------
+
+Channel power at tt from the channel bench is 77.4 uW. By part, from the decks and probes above:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Power at tt, uW
+     - Budget, uW
+   * - bias and two followers (11 uA)
+     - 19.8
+     - 20
+   * - phase generator with its PHI loads
+     - 13.9 to about 15 with the doubled driver
+     - 14
+   * - two StrongARMs with trim, output and alarm latches
+     - about 43, the rest
+     - 40
 
 Well junction conducts in ngspice
 ---------------------------------
@@ -41,27 +196,12 @@ first threshold runs. The junction is now kept at its perimeter only, for its le
 MIM capacitor of 30.7 um by 30.7 um gives the 2.0 pF (1.997 pF measured at 1 MHz with the well at
 0 V and the deep n-well at 1.8 V).
 
-Simulation time
----------------
-
-- With ``.tran 20p``, ngspice took the step as its largest time step, which gave about 1250 points a
-  cycle and 12 s of CPU a cycle. The benches now give a largest step of 1 ns, and the channel takes
-  about 2 s a cycle at tt.
-- With trapezoidal integration the trim staircase stopped with "Timestep too small" on a code
-  edge. Gear integration runs it through.
-- The session wrapper did not treat "Timestep too small" as a failure, so a cut-off transient
-  was read. It now fails on any aborted analysis.
-- A 100 ps strike could be stepped over entirely, so the strike edges are marked by a pulse
-  source that is connected to no circuit node.
-- Reloading the deck for each run cost about 1.7 s of parsing. Sources are now altered in place,
-  and every run starts from the operating point.
-
 Calibration length
 ------------------
 
 The plan's 40 cycles leave out the settle count after EN and the register before CAL_DONE. The
-calibrator's longest case, both latches tripping only at code 0, takes 50 cycles in its Icarus
-test, against 64. The channel at tt calibrates in about 38 cycles.
+calibrator's longest case, both latches tripping only at code 0, takes about 50 cycles in its Icarus
+test, against 64. The channel at tt calibrates in 36.8 cycles.
 
 Co-simulation
 -------------
@@ -74,76 +214,44 @@ Co-simulation
 - XSPICE cuts ``trtol`` to 1 for the whole circuit. The channel deck sets ``xtrtol=7`` for the
   analog part.
 
-Front end and phases
---------------------
+Front end and bias
+------------------
 
 - A low-threshold current mirror in the bias leaked 47 nA per follower at ff_hot, so the mirror
   devices are regular-threshold PMOS and only the cascodes are low-threshold.
-- The follower's recovery from one latch's kick takes 4.5 to 8.4 ns to 1 mV on each output alone,
-  against the 3 ns budget. INW minus INR recovers within 0.5 ns because both sides see the same
-  kick, which is what the latches compare.
-- The phase generator draws 19.8 uW at tt against its 12 uW budget, since charging the two phase
-  loads alone takes 10.4 uW. The channel stays within the power limit.
-- The phase gap is 1.04 ns at tt and 0.73 ns at ff_hot, against about 1 ns.
-
-Trim does not reduce the spread
--------------------------------
-
-In the ``signoff run`` of ``.ci/run`` (30 mismatch samples a corner, schematic), the threshold
-after calibration has a mean and sigma of 48.9 and 12.5 mV (latch A) and 55.9 and 12.0 mV (latch B)
-at tt, 41.2 and 29.5 mV and 53.3 and 13.3 mV at ss_cold, and 47.2 and 13.1 mV and 56.7 and 10.9 mV
-at ff_hot. Latch A at the fixed code 20 without calibration has a sigma of 11.8 mV at tt. The trip
-codes run from 8 to 15, so the search itself stays well inside 1 to 23. One ss_cold sample ends
-with latch A's threshold at -67.5 mV, which would alarm on an idle well. The trim search and
-The trim search and
-the threshold are taken under different conditions: during the search both codes step together,
-while the threshold is taken with the other latch at its final code. The other latch's reset kick
-lands on INW and INR about 1 ns before each decision, its size depends on that latch's code, and
-the followers take 4.5 to 8 ns to recover from it. The next steps are a longer non-overlap or a
-reset that draws no charge from the inputs, and more follower current against the real kick; both
-come back through review with the strongarm bench's ``neighbour_kick`` row. The threshold rows
-stay in ``signoff/pending`` until then.
+- INW minus INR recovers within 0.5 ns of a kick that reaches both inputs alike, which is what the
+  latches compare.
 
 CPU time per bench
 ------------------
 
-One run of each bench at tt, on one thread, from the ``signoff run`` of ``.ci/run`` on a clean
-clone with all 8 cores busy (wall time of the run's folder, which is its CPU time on a loaded core):
+CPU seconds of one run of each bench, against the budget of the verification plan (12,000 s for
+the whole sign-off). The run that measured them is named in each row.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
-     - Runs at tt
-     - Time of one run
-   * - channel (about 224 cycles, calibrator in the loop)
-     - 1
-     - 587 s
-   * - mdc (trim staircase, 62 strike transients)
-     - 1
-     - 1173 s
-   * - threshold (trim staircase and 17 short transients)
-     - 30 samples
-     - about 195 s a sample
-   * - strongarm (trim staircase and about 220 short transients)
-     - 1
-     - about 600 s, from a ``signoff sim`` run beside other work
-   * - noise (two short transients, a trim step and two .noise runs)
-     - 1
-     - about 120 s, from a ``signoff sim`` run
-   * - picosecond (as mdc, with a 100 ps strike)
-     - 1
-     - about as long as mdc
-   * - leakage (ff_hot only, 3 us transient)
-     - 1
-     - under 60 s
-
-The threshold bench dominates the whole run, with 90 samples over the three corners.
-
-Trim step over corners
-----------------------
-
-The strongarm bench in the CI run reads a well-referred step over the guard of 6.84 mV at tt,
-12.4 mV at ss_cold and 5.73 mV at ff_hot. The ss_cold figure disagrees with the noise bench, whose
-eight-code step from code 12 gives 60.25 mV (7.5 mV a code) at the same corner, so one of the two
-measurements is wrong there. Until that is found, ``trim_lsb`` stays in ``signoff/pending``.
+     - CPU seconds
+     - Budget
+   * - channel, tt
+     - 147 (``signoff sim``, quiet machine)
+     - 300 a corner
+   * - threshold, one mismatch sample at tt
+     - about 70 (steady runs of 3.7 s, probe)
+     - 60
+   * - strongarm, one corner
+     - about 510 (``signoff sim``, three corners at once)
+     - 300
+   * - mdc and picosecond, tt
+     - 834 and 938 on a loaded machine
+     - 400 each
+   * - noise, tt
+     - 141 on a loaded machine
+     - 400 with leakage
+   * - leakage, ff_hot
+     - 26
+     -
+   * - phases, tt
+     - 78 on a loaded machine
+     -

@@ -56,8 +56,8 @@ it. Where no bench covers a finding yet, the table says so and the open item is 
    * - DR-7
      - Fifty short transients per threshold sample break the 30-minute CI aim.
      - breaks CI time
-     - One ngspice session per sample with a trim staircase and well ramps, loaded once and rerun
-       with alterparam.
+     - One ngspice session per sample, loaded once, with a trim staircase and then a bisection of
+       the well level on steady decisions.
      - CPU time per bench in doc/design_notes.rst
    * - DR-8
      - Trimmed sigma of 4.1 to 4.6 mV from quantisation and unit mismatch, not 2.5 to 3 mV.
@@ -93,6 +93,125 @@ it. Where no bench covers a finding yet, the table says so and the open item is 
      - A well staircase that stops at the first alarm reads the lower of the two latches, which
        shrinks sigma and hides a weak latch.
      - hides a failing threshold_sigma
-     - The well ramp runs until both TRIPA and TRIPB have risen, and each latch is judged on its
-       own (``thresh_mv`` is latch A, ``thresh_b_mv`` latch B, both against the same limits).
+     - Both latches are bisected until each has its own trip point, and each latch is judged on
+       its own (``thresh_mv`` is latch A, ``thresh_b_mv`` latch B, both against the same limits).
      - threshold bench (``threshold_mean_b`` and ``threshold_sigma_b`` rows)
+   * - DR-10
+     - Trip points read at the first decision after the operating point, where latch B still holds
+       its operating-point code and the followers have seen no kick, came out up to 11 mV low.
+     - wrong figures on the threshold and trim rows
+     - Every decision figure reads the fourth decision or later, with codes and well level steady
+       from the operating point. A run that reads both is in the design notes (19 mV apart at the
+       trip code).
+     - strongarm, threshold and noise benches; design notes, steady decisions
+   * - DR-11
+     - The width trim's step grows with the code, so the guard of 8 codes spread from 54 to 97 mV
+       over mismatch.
+     - breaks threshold_sigma
+     - A main device of 12 units on each side, units of 0.42 by 0.3 um, steps measured on the
+       strongarm bench. The bend is cut to about half, but the guard slope row is not met yet.
+     - strongarm bench (``guard_slope`` row, pending), threshold_sigma
+   * - DR-12
+     - Units of minimum area gave a 15 to 16 carry step of 23 mV in one sample.
+     - breaks threshold_sigma
+     - Units of 0.126 um2 (1.7 times the first cut) with their own drain switch. The unit current
+       mismatch is still about 17%, not the 8% the budget wants.
+     - threshold_sigma (pending)
+   * - DR-13
+     - The other latch's reset kick lifted INW about 1 ns before each decision, and the trip point
+       moved with the other latch's code.
+     - margin risk on threshold_sigma and calibration
+     - Evaluation pulses of 3.7 to 5.2 ns from the phase generator, so each kick lands about 8 ns
+       before the other latch samples.
+     - strongarm bench (``neighbour_kick`` row), phases bench
+   * - DR-14
+     - mdc counted an alarm up to 2.5 cycles after the strike.
+     - wrong figure on min_detect_current
+     - A strike run ends two cycles after the pulse start and only an alarm inside that window counts.
+     - mdc bench; test of the phase sweep with a fake channel
+   * - DR-15
+     - A disturbance that covers a trip and its confirm leaves a raised threshold with no flag.
+     - security, silent loss of sensitivity
+     - Not built yet. The calibrator's final check at c - 1 and at the final code comes with the
+       logic work.
+     - pending (``logic_bench``)
+   * - DR-16
+     - RST_N and EN reach the flops with no synchroniser, and counters are cast to fixed widths.
+     - margin risk on the flow and on reuse
+     - Not built yet. The synchroniser and parameter-sized counters come with the logic work.
+     - pending (``reset_test``, ``flow``)
+   * - DR-17
+     - leakage drove CLR low while the calibrator holds it high with EN low, and the channel test's
+       constant supply current could not catch a wrong power window.
+     - wrong state on leakage, weak test on power
+     - leakage drives CLR high. The channel test gives calibration, idle and strike different supply
+       currents. The calibrator's own leakage comes from the flow later.
+     - leakage bench; channel test
+   * - DR-18
+     - Large units grow the gate load on INW and INR and slow the followers' recovery.
+     - breaks neighbour_kick
+     - Gate area held to 2.5 times the first cut, and the kick made independent of the other
+       latch's code (R3-1), so the recovery only has to reach the same level on both inputs.
+     - strongarm bench (``neighbour_kick`` row)
+   * - DR-19
+     - A high-overdrive pair raises the decision current, the tail and the phase loads past the
+       power limit.
+     - breaks power
+     - Each pair change was run for power. Drain switches of 0.45 by 0.15 um, no switch on the
+       main devices and a tail of 6 um bring the channel under 80 uW.
+     - power row; design notes, power by part
+   * - DR-20
+     - In the final check the trip at c - 1 is still held on TRIP when CLR falls.
+     - breaks idle_alarms
+     - Not built yet, with the final check.
+     - pending (``logic_bench``)
+   * - DR-21
+     - The whole run would exceed the CPU time that a 2-core CI machine gives in 120 minutes.
+     - breaks the CI limit
+     - KLU and device bypass in every transient bench, staircases from code 20, steady reads that
+       stop at the fourth decision, and a budget per bench in the design notes.
+     - CPU seconds by bench in the design notes
+   * - DR-22
+     - A step held within 12% at the ends of the span does not bound the threshold's sigma.
+     - margin risk
+     - The row is the slope of the guard sum over trip codes from the balance less 6 to the balance
+       plus 6, a least-squares slope over five codes against the simulator's half-millivolt noise.
+     - strongarm bench (``guard_slope`` row)
+   * - DR-23
+     - Probes at 0.25 V of overdrive drew 110 to 117 uW.
+     - breaks power
+     - The pair was resized in steps with power measured at each, recorded in the design notes.
+     - power row; design notes
+   * - DR-24
+     - With short pulses the step of the first cut fell below the floor, and the neighbour move
+       stayed at 5 to 12 mV.
+     - breaks trim_lsb and neighbour_kick
+     - Followers at 3.75 by 6 um lift INW near 1 V, and drain-leg switches make the other latch's
+       load independent of its code.
+     - strongarm bench rows at every corner
+   * - DR-25
+     - Latch B spread more than latch A (9.2 against 4.2 mV).
+     - breaks threshold_sigma_b
+     - The phase generator's two paths are built alike (skew within 0.02 ns at every corner). Most
+       of the spread common to both latches came from the followers (R3-3).
+     - threshold rows for both latches
+   * - R3-1
+     - With source-leg switches the other latch's off units float, so its gate load on INW and INR
+       depends on its code, and each latch's own kick turns differential (neighbour move 7.8 mV
+       with ideal short pulses at tt).
+     - breaks neighbour_kick
+     - Each unit's switch sits in its drain leg, so every unit's source stays on the tail. The move
+       fell to 0.1 to 2 mV over the attempts.
+     - strongarm bench (``neighbour_kick`` row)
+   * - R3-2
+     - One switch per unit group, with the kit's finger-count junction areas, made the 16-unit group
+       weigh more than 16 units (a 7.8 mV step at the 15 to 16 carry, tt).
+     - margin risk on threshold_sigma
+     - One switch for every unit.
+     - strongarm bench (trip point at every code)
+   * - R3-3
+     - The follower pair's own mismatch, low-threshold PMOS at 1.25 by 2 um and current sources at
+       9 by 1 um, gave INW minus INR an offset of about 10 mV sigma, shared by both latches.
+     - breaks threshold_sigma through the trip code's spread
+     - Follower 3.75 by 6 um and current sources 27 by 3 um (3.4 mV sigma over ten seeds).
+     - threshold bench (``untrimmed_mv``, trip codes)
