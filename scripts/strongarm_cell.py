@@ -138,26 +138,24 @@ def design(sizes):
             nmos(f"MNBITB{bit}", bitb, hold, "VSS", 0.42, 0.15, 1, "minimum"),
         ]))
 
+    def nand(name, out, first, second):
+        stack = f"STACK_{name}"
+        return [pmos(f"MPA_{name}", out, first, "VDD", 0.84, 0.35, 1, "long channel for leakage"),
+                pmos(f"MPB_{name}", out, second, "VDD", 0.84, 0.35, 1, "long channel for leakage"),
+                nmos(f"MNA_{name}", out, first, stack, 0.84, 0.15, 1, "doubled for the stack"),
+                nmos(f"MNB_{name}", stack, second, "VSS", 0.84, 0.15, 1, "doubled for the stack")]
+
     # OUTPUT LATCH
     sections.append(Section("OUTPUT LATCH", [
-        pmos("MPA_SET", "TRIPQ", "OUTW", "VDD", 0.84, 0.35, 1, "long channel for leakage"),
-        pmos("MPB_SET", "TRIPQ", "TRIPB", "VDD", 0.84, 0.35, 1, "long channel for leakage"),
-        nmos("MNA_SET", "TRIPQ", "OUTW", "STACK_SET", 0.84, 0.15, 1, "doubled for the stack"),
-        nmos("MNB_SET", "STACK_SET", "TRIPB", "VSS", 0.84, 0.15, 1, "doubled for the stack"),
-        pmos("MPA_RESET", "TRIPB", "OUTR", "VDD", 0.84, 0.35, 1, "long channel for leakage"),
-        pmos("MPB_RESET", "TRIPB", "TRIPQ", "VDD", 0.84, 0.35, 1, "long channel for leakage"),
-        nmos("MNA_RESET", "TRIPB", "OUTR", "STACK_RESET", 0.84, 0.15, 1, "doubled for the stack"),
-        nmos("MNB_RESET", "STACK_RESET", "TRIPQ", "VSS", 0.84, 0.15, 1, "doubled for the stack"),
+        *nand("SET", "TRIPQ", "OUTW", "TRIPB"),
+        *nand("RESET", "TRIPB", "OUTR", "TRIPQ"),
         pmos("MP_TRIP", "TRIP", "TRIPB", "VDD", 0.84, 0.35, 1, "long channel for leakage"),
         nmos("MN_TRIP", "TRIP", "TRIPB", "VSS", 0.42, 0.15, 1, "drives the trip load"),
     ], ["A NAND set-reset pair holds the decision through reset, when both outputs are high."]))
 
     # VALID
     sections.append(Section("VALID", [
-        pmos("MPA_DONE", "DONE", "OUTW", "VDD", 0.84, 0.35, 1, "long channel for leakage"),
-        pmos("MPB_DONE", "DONE", "OUTR", "VDD", 0.84, 0.35, 1, "long channel for leakage"),
-        nmos("MNA_DONE", "DONE", "OUTW", "STACK_DONE", 0.84, 0.15, 1, "doubled for the stack"),
-        nmos("MNB_DONE", "STACK_DONE", "OUTR", "VSS", 0.84, 0.15, 1, "doubled for the stack"),
+        *nand("DONE", "DONE", "OUTW", "OUTR"),
         pmos("MP_VALIDB", "VALIDB", "DONE", "VDD", 0.84, 0.35, 1, "long channel for leakage"),
         nmos("MN_VALIDB", "VALIDB", "DONE", "VSS", 0.42, 0.15, 1, "minimum"),
         pmos("MP_VALID", "VALID", "VALIDB", "VDD", 0.84, 0.35, 1, "long channel for leakage"),
