@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 KIT_SC := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 PYTHON ?= python3
 
-CELLS := sampler bias follower strongarm phasegen alarm
+CELLS := sampler bias follower strongarm_core strongarm_logic phasegen alarm
 SIM_NETLISTS := $(CELLS:%=build/sim/%.spice)
 LVS_NETLISTS := $(CELLS:%=build/lvs/%.spice)
 KIT_CELLS := sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__inv_1
@@ -30,9 +30,14 @@ build/lvs/%.spice: cells/%.sch
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
 
 # GENERATED SCHEMATIC
-# cells/strongarm.sch is committed; this target rewrites it from its table of devices.
+# The strongarm's two leaves are committed; this target rewrites them from their table of devices.
+STRONGARM_LEAVES := strongarm_core strongarm_logic
+
 schematics:
-	$(PYTHON) scripts/strongarm_cell.py > cells/strongarm.sch
+	for cell in $(STRONGARM_LEAVES); do \
+	  $(PYTHON) scripts/strongarm_cell.py $$cell > cells/$$cell.sch && \
+	  $(PYTHON) scripts/strongarm_cell.py $$cell --symbol > cells/$$cell.sym || exit 1; \
+	done
 
 # KIT CELLS FOR THE BENCH FIXTURES
 build/lib/kitcells.spice: $(KIT_SC) scripts/kit_cells.py

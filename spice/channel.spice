@@ -10,6 +10,14 @@ Xbias VDD VSS IBIAS EN VBP VBPC bias
 Xfolw VDD VSS VBP VBPC EN WELL INW follower
 Xfolr VDD VSS VBP VBPC EN LGND INR follower
 
+* STRONGARM
+* The drawn core with its pair and trim array, and the trim latches and output latch beside it.
+.subckt strongarm VDD VSS PHI INW INR TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 TAKE VALID TRIP
+Xcore VDD VSS PHI INW INR BIT4 BIT3 BIT2 BIT1 BIT0 BITB4 BITB3 BITB2 BITB1 BITB0 OUTW OUTR strongarm_core
+Xlogic VDD VSS TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 TAKE OUTW OUTR BIT4 BIT3 BIT2 BIT1 BIT0 BITB4 BITB3 BITB2 BITB1 BITB0
++ VALID TRIP strongarm_logic
+.ends strongarm
+
 * LATCHES
 * Each latch takes its code while the other one holds its decision.
 Xphase VDD VSS CLK EN PHIA PHIB phasegen
