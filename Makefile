@@ -12,8 +12,8 @@ KIT_CELLS := sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__inv_1
 
 XSCHEM = mkdir -p "$$HOME/.xschem" && xschem --rcfile $(XSCHEMRC) -n -s -q -x
 
-.PHONY: all netlists cosim test channel clean schematics
-all: netlists build/lib/kitcells.spice cosim
+.PHONY: all netlists cosim test channel clean schematics crossings
+all: netlists build/lib/kitcells.spice cosim layout
 
 netlists: $(SIM_NETLISTS) $(LVS_NETLISTS)
 
@@ -64,3 +64,32 @@ test: build/cosim/calibrator.vvp
 
 channel: all
 	signoff sim signoff/doowell.toml channel --corner tt
+
+# CROSSINGS
+# Channel and strongarm once at each corner of benches/crossings.toml, outside CI.
+CROSSING_CORNERS := ff_low_hot,ss_high_cold,sf,fs,ss_cold_rc_low
+CROSSING_CORES ?= 5
+
+crossings: all
+	signoff sim benches/crossings.toml channel strongarm --corner $(CROSSING_CORNERS) -j $(CROSSING_CORES) \
+	  --out build/crossings > build/crossings.log 2>&1; status=$$?; cat build/crossings.log; exit $$status
+
+# LAYOUT
+# The strongarm core is drawn by one Magic script. The GDS is built here and never committed.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
+
+.PHONY: layout layout-png
+layout: build/layout/strongarm_core.gds
+
+build/layout/strongarm_core.gds: layout/strongarm_core.tcl
+	@mkdir -p build/layout
+	LAYOUT_OUT=build/layout/strongarm_core magic -dnull -noconsole -rcfile $(MAGICRC) $< \
+	  < /dev/null > build/layout/strongarm_core.log 2>&1
+	@grep -q "Generating output for cell strongarm_core" build/layout/strongarm_core.log || \
+	  { tail -20 build/layout/strongarm_core.log; rm -f $@; exit 1; }
+
+layout-png: doc/strongarm_core_layout.png
+
+doc/strongarm_core_layout.png: build/layout/strongarm_core.gds layout/plot.py
+	$(PYTHON_EXE) layout/plot.py $< $@

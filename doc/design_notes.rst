@@ -54,6 +54,15 @@ Simulation time
 - One switch for each binary group instead of one for each unit cut a steady run from 4.75 to
   3.25 s of CPU, but drew 84.5 uW at tt and gave a guard slope of 4.3 mV a code, so the unit
   switches stay.
+- A detected strike now ends its run once ALARM is high (ngspice's ``stop when``), which saved
+  about 40% of a detected run in mdc. A run that ends early without an alarm fails.
+- mdc spent most of its runs bisecting each coarse phase from 0 to 80 uA and refining every coarse
+  phase within 5 uA of the worst, which at tt was all eight. Each coarse phase now starts from the
+  previous phase's figure at 2.5 uA, only the two worst are refined to 1 uA, and the hill climb
+  stops at 1/64 of the period. The 40 uA latency run is made at every coarse phase.
+- A relative tolerance of 2e-3 was tried again for CPU time. It cut a run by a fifth, but the
+  trip points moved by up to 9 mV at code 31 and were no longer monotonic with the code at tt, so
+  the tolerance stays at 1e-3.
 
 Phase generator
 ---------------
@@ -93,6 +102,88 @@ Carry steps from group switches
 With one switch for each binary group, the kit's finger-count junction areas gave the 16-unit group
 less leg capacitance per unit than the single unit, and the step at the 15 to 16 carry was 7.8 mV
 against 5 mV around it (tt, twelve-unit main device). One switch for every unit gave 5.1 mV.
+
+Weak bit buffers at ss_cold
+---------------------------
+
+At ss_cold the strongarm bench stopped, since latch A's trip point fell from 23.9 to 21.5 mV between
+codes 15 and 16. Each bit's switch gates were driven by a buffer of 0.84/0.35 um (PMOS) and
+0.42/0.15 um (NMOS). When the legs fall at the start of an evaluation they pull the switch gates
+through their overlap capacitance, and a weak buffer lets a line that carries sixteen gates dip
+further than one that carries a single gate, so the sixteen-unit group delivered less than sixteen
+units. The buffers are now 2/0.15 um and 1/0.15 um. With latch B at code 20, latch A's trip points
+at codes 13 to 17 went from 12.8, 17.6, 20.6, 21.6 and 26.1 mV to 7.9, 13.1, 18.3, 24.6 and
+29.4 mV, so the carry step went from 1.1 to 6.3 mV (ss_cold, probe).
+
+Drawn core against its wire estimates
+-------------------------------------
+
+The strongarm is now two leaves. The core (the latch, its skewed pair and the trim array with the
+unit switches) is drawn by ``layout/strongarm_core.tcl`` and signed off alone in
+``signoff/strongarm_core.toml``. The trim latches, bit buffers, output latch and VALID stay a
+schematic leaf. The first drawing has two rows of 25 unit stacks in common centroid (1765 um2,
+70.5 by 25 um). It passes DRC and LVS, and its regeneration from PHI to a 0.9 V output split is
+1.52 ns at tt and 2.87 ns at ss_cold against 0.75 and 1.22 ns for the schematic (core bench).
+
+We ran the channel and strongarm benches once with this extracted core in place of the schematic
+(``signoff sim`` at each corner, capacitance only). Each drain carries about 33 fF of wiring
+against the schematic's estimate of 5 fF, mostly the two 62 um drain tracks along the rows and the
+shorted dummy switches of the main fingers, and INW and INR about 41 fF each.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Schematic
+     - Extracted core
+   * - channel power at tt, uW
+     - 64.6
+     - 90.0
+   * - trim step, tt, ss_cold, ff_hot, mV
+     - 5.43, 5.14, not rerun
+     - 7.86, 7.77, 7.62
+   * - guard slope, tt, ss_cold, ff_hot, mV a code
+     - 3.05, 1.85, not rerun
+     - 5.06, 4.94, 4.74
+   * - neighbour move, tt, ss_cold, ff_hot, mV
+     - 0.375, 1.125, not rerun
+     - 0.375, 0.375, 0.125
+   * - strongarm bench CPU at tt, s
+     - 564
+     - 1058
+
+The channel still calibrated, stayed quiet and caught the strike at every corner, but power and
+the trim step miss their limits, and the CPU time of every transient doubles. The channel benches
+therefore still simulate the schematic core (pending row ``extracted_rows``).
+
+A second drawing narrowed the metal 2 drain tracks and the metal 1 gate tracks and spread the gate
+channels. From ``signoff extract`` at tt it gave the nets below, and the core bench's supply energy
+per evaluation went from 502 to 488 fJ at tt against 211 fJ for the schematic. This is the drawing
+now committed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - First drawing, fF
+     - Second drawing, fF
+     - Schematic estimate, fF
+   * - DRAINW, DRAINR
+     - 32.7, 32.8
+     - 28.3, 28.5
+     - 5
+   * - INW, INR (core only)
+     - 41.1, 41.1
+     - 32.5, 32.5
+     - gate load only
+   * - TAIL
+     - 35.6
+     - 33.0
+     - 6
+
+Narrow tracks cannot go much further, since both rows carry both drain tracks and both gate tracks
+end to end. The next drawing must drop the shorted switch on each main finger (24 devices and 12
+gates on each drain) and move the drain tracks to metal 3, with a target of about 12 fF a drain.
 
 Front end offset shared by both latches
 ---------------------------------------
@@ -225,33 +316,50 @@ Front end and bias
 CPU time per bench
 ------------------
 
-CPU seconds of one run of each bench, against the budget of the verification plan (12,000 s for
-the whole sign-off). The run that measured them is named in each row.
+CPU seconds (user and system) of one run of each bench through ``signoff sim`` at tt, on the
+schematic, against the budget of the verification plan (12,000 s for the whole sign-off). All were
+taken with four to eight other simulations on the machine's eight cores, which raises the CPU
+time of a run by up to a fifth against a quiet machine.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
+     - Runs
      - CPU seconds
      - Budget
-   * - channel, tt
-     - 147 (``signoff sim``, quiet machine)
+   * - channel
+     - one deck
+     - 147 (quiet machine)
      - 300 a corner
-   * - threshold, one mismatch sample at tt
-     - about 70 (steady runs of 3.7 s, probe)
+   * - threshold, one mismatch sample
+     - 8 to 14
+     - THRESHOLD_SAMPLE
      - 60
-   * - strongarm, one corner
-     - about 510 (``signoff sim``, three corners at once)
-     - 300
-   * - mdc and picosecond, tt
-     - 834 and 938 on a loaded machine
-     - 400 each
-   * - noise, tt
-     - 141 on a loaded machine
-     - 400 with leakage
+   * - strongarm
+     - 117
+     - 564
+     - 300 a corner
+   * - mdc
+     - 53
+     - 324
+     - 400 a corner
+   * - picosecond
+     - 31
+     - 183
+     - 400 a corner
+   * - noise
+     - one session
+     - 141 (loaded machine, first cut)
+     - 1,200 with leakage, logic, reset and flow
    * - leakage, ff_hot
+     - one deck
      - 26
      -
-   * - phases, tt
-     - 78 on a loaded machine
+   * - phases
+     - one deck
+     - 49
      -
+
+The whole ``.ci/run`` of this state is in the README, with its CPU seconds. The strongarm bench is
+over its budget, since it bisects the trip point at all 32 codes with steady decisions.

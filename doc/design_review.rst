@@ -80,9 +80,11 @@ it. Where no bench covers a finding yet, the table says so and the open item is 
      - Minimum detected current and threshold rows are required on extracted latches, but the
        benches simulate schematics.
      - rows judged on the wrong netlist
-     - Not built yet. Once the latches are drawn, mdc and threshold instantiate the extracted
-       strongarm with per-unit mismatch and label their figures extracted.
-     - pending (``latch_layout``, ``extracted_rows``)
+     - The core is drawn and passes DRC and LVS alone (``signoff/strongarm_core.toml``). One run of
+       the channel and strongarm benches with it extracted missed power and the trim step, since its
+       drain wiring is about 28 fF against a 5 fF estimate, so the channel benches still simulate
+       the schematic core.
+     - pending (``extracted_rows``)
    * - R2-3
      - A fixed extra width on the well side puts the balance at code 15.5 or above, so calibration
        ends near code 19 with little range left.
@@ -215,3 +217,19 @@ it. Where no bench covers a finding yet, the table says so and the open item is 
      - breaks threshold_sigma through the trip code's spread
      - Follower 3.75 by 6 um and current sources 27 by 3 um (3.4 mV sigma over ten seeds).
      - threshold bench (``untrimmed_mv``, trip codes)
+   * - R3-4
+     - The bit buffers (0.84/0.35 um PMOS) let the legs' kick pull the switch gates during an
+       evaluation, more on a line with sixteen gates, so at ss_cold the sixteen-unit group weighed
+       less than sixteen units and the trip point fell from code 15 to 16.
+     - breaks trim_lsb and guard_slope at ss_cold
+     - Bit buffers of 2/0.15 um (PMOS) and 1/0.15 um (NMOS). The carry step at ss_cold went from 1.1
+       to 6.3 mV (probe).
+     - strongarm bench at ss_cold (trip point at every code)
+   * - R3-5
+     - The first drawn core carries about 33 fF on each drain and 41 fF on each input against the
+       schematic's estimates of 5 fF, which raised channel power from 64.6 to 90 uW and the trim step
+       from 5.4 to 7.9 mV at tt.
+     - breaks power and trim_lsb once the channel simulates the drawn core
+     - Narrower tracks took the drains to 28 fF. Dropping the main fingers' shorted switches and
+       moving the drain tracks to metal 3 is the next drawing.
+     - pending (``extracted_rows``); core bench energy per evaluation

@@ -185,11 +185,18 @@ class ChannelBench:
         stop = start + cycles * PERIOD
         self.set_well(0.0, amp, start, width)
         self.set_clear()
-        time = self.run(stop)
+        # a detected strike ends its run once ALARM is high, which halves the run
+        self.session.command(f"stop when v(alarm) > {0.75 * self.vdd:.4g}")
+        try:
+            time = self.run(stop)
+        finally:
+            self.session.command("delete all")
         alarm = self.wave("alarm")
-        if signals.logic(time, alarm, [start], self.vdd)[0]:
+        if time[-1] < start or signals.logic(time, alarm, [start], self.vdd)[0]:
             raise SimulationError(f"false alarm before the strike at {start:.4g} s")
         rise = signals.first_crossing(time, alarm, self.vdd / 2, "rise", after=start)
+        if rise is None and time[-1] < stop - 1e-12:
+            raise SimulationError(f"run ended at {time[-1]:.4g} s with no alarm, before {stop:.4g} s")
         return None if rise is None else (rise - start) / PERIOD
 
     # WELL LEVELS

@@ -6,9 +6,9 @@ from . import results, signals
 from .bench import PERIOD, STEADY, ChannelBench, falling_edge, report
 
 COARSE_PHASES = 8
-COARSE_STEPS = 4
-CLIMB_STEPS = 4  # phase steps of 1/16 down to 1/128 of the period around the worst
-RESOLUTION = 1 / 160  # amplitude resolution, as a share of the upper bound
+COARSE_STEPS = 5  # 2.5 uA for mdc
+CLIMB_STEPS = 3  # phase steps of 1/16 down to 1/64 of the period around the worst
+RESOLUTION = 1 / 80  # amplitude resolution, as a share of the upper bound (1 uA for mdc)
 LATENCY_AMP = 40e-6
 
 
@@ -19,8 +19,9 @@ class PhaseSweep:
     the strike is the fourth or later.
     """
 
-    def __init__(self, bench, width, high, coarse_steps=COARSE_STEPS, climb_steps=CLIMB_STEPS):
+    def __init__(self, bench, width, high, coarse_steps=COARSE_STEPS, climb_steps=CLIMB_STEPS, resolution=RESOLUTION):
         self.coarse_steps = coarse_steps
+        self.resolution = resolution
         self.climb_steps = climb_steps
         self.bench = bench
         self.width = width
@@ -66,15 +67,22 @@ class PhaseSweep:
     def run(self):
         step = 1.0 / COARSE_PHASES
         margin = self.high / 2 ** self.coarse_steps
-        coarse = {index * step: self.threshold(index * step, 0.0, self.high, margin)
-                  for index in range(COARSE_PHASES)}
+        resolution = self.high * self.resolution
 
-        # FINE AMPLITUDE AT THE WORST COARSE PHASES
-        resolution = self.high * RESOLUTION
-        _, top = signals.worst(coarse)
-        for phase, found in coarse.items():
-            if found >= top - margin:
-                self.amplitude[phase] = self.threshold(phase, max(0.0, found - 2 * margin), found, resolution)
+        # COARSE PHASES
+        # Each phase's bracket starts around the previous phase's figure and widens when it proves wrong.
+        coarse = {}
+        low, high = 0.0, self.high
+        for index in range(COARSE_PHASES):
+            if self.width >= 1e-9 and index * step not in self.latency:
+                self.detects(index * step, LATENCY_AMP)
+            found = self.threshold(index * step, low, high, margin)
+            coarse[index * step] = found
+            low, high = max(0.0, found - 2 * margin), min(self.high, found + margin)
+
+        # FINE AMPLITUDE AT THE TWO WORST COARSE PHASES
+        for phase in sorted(coarse, key=coarse.get, reverse=True)[:2]:
+            self.amplitude[phase] = self.threshold(phase, max(0.0, coarse[phase] - margin), coarse[phase], resolution)
 
         # HILL CLIMB AROUND THE WORST PHASE
         phase, worst = signals.worst(self.amplitude)
@@ -102,8 +110,8 @@ def main():
     bench = ChannelBench("picosecond" if picosecond else "mdc", saves=("tripa", "tripb", "alarm", "well"))
     search = bench.search()
     bench.set_codes(search["a"][0], search["b"][0])
-    # the 100 ps row is a stretch row, so its sweep stops two phase steps sooner
-    sweep = PhaseSweep(bench, width, 6e-3, 3, 2) if picosecond else PhaseSweep(bench, width, 80e-6)
+    # the 100 ps row is a stretch row, so its sweep stops three phase steps sooner, at 0.015 pC
+    sweep = PhaseSweep(bench, width, 6e-3, 3, 1, 1 / 40) if picosecond else PhaseSweep(bench, width, 80e-6)
     phase, worst = sweep.run()
     figures = {"code_a": search["a"][0], "code_b": search["b"][0], "worst_phase": phase, "runs": bench.runs}
     notes = [f"phase {key:.4f} of the period: {value * 1e6:.2f} uA" for key, value in sorted(sweep.amplitude.items())]

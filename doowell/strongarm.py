@@ -4,8 +4,8 @@ from .bench import GUARD, ChannelBench, NoTripPoint, report, steady_trip_points
 
 DESIGN_LSB_MV = 6.5
 SPAN = 6  # trip codes c0 - 6 to c0 + 6 for the guard's slope
-FINE_MV = 0.75  # resolution over the codes that the guard figures read, which fit five codes
-COARSE_MV = 2.0
+FINE_MV = 1.0  # resolution over the codes that the guard figures read, which fit five codes
+COARSE_MV = 4.0
 NEIGHBOUR_MV = 0.25
 
 

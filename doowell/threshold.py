@@ -4,8 +4,9 @@ from .bench import ChannelBench, report, steady_trip_points
 UNTRIMMED_CODE = 20  # final code of both latches at the typical corner
 GUESS_MV = 47.0
 WINDOW_MV = 16.0
-RESOLUTION_MV = 1.5  # adds about 0.4 mV rms to a sigma of 4 mV
+RESOLUTION_MV = 2.0  # adds about 0.6 mV rms, or 0.04 mV to a sigma of 5 mV
 UNTRIMMED_MV = 4.0  # sigma_before_trim is only reported
+STEP_MV = 5.5  # trim step near the final code, for the guess at the fixed code
 
 
 def main():
@@ -17,9 +18,11 @@ def main():
     bench.set_codes(code_a, code_b)
     trimmed = steady_trip_points(bench, resistance, {"a": GUESS_MV, "b": GUESS_MV}, WINDOW_MV, RESOLUTION_MV)
 
-    # latch A alone at the fixed code, to keep the run short
+    # latch A alone at the fixed code, to keep the run short, guessed from its trimmed threshold
     bench.set_codes(UNTRIMMED_CODE, UNTRIMMED_CODE)
-    untrimmed = steady_trip_points(bench, resistance, {"a": GUESS_MV}, 2 * WINDOW_MV, UNTRIMMED_MV)
+    shift = (UNTRIMMED_CODE - code_a) * STEP_MV
+    untrimmed = steady_trip_points(bench, resistance, {"a": trimmed["a"] + shift},
+                                   WINDOW_MV / 2 + abs(shift) / 4, UNTRIMMED_MV)
 
     trips = [-1 if trip is None else trip for trip in (trip_a, trip_b)]
     report({

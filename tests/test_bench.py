@@ -1,3 +1,4 @@
+import numpy as np
 import pytest
 
 from doowell import bench
@@ -74,3 +75,53 @@ def codes_read(start, first):
 @pytest.mark.parametrize("start", [31, 20, 16, 13, 1, 0])
 def test_staircase_bits_count_down(start):
     assert codes_read(start, 17.8e-9) == list(range(start, -1, -1))
+
+
+class FakeStrikeBench(bench.ChannelBench):
+    """A channel bench whose transient is a given ALARM waveform, ending where the run stopped."""
+
+    def __init__(self, rise, end):
+        self.vdd = 1.8
+        self.commands = []
+        self.rise, self.end = rise, end
+        self.session = self
+        self.runs = 0
+
+    def command(self, text):
+        self.commands.append(text)
+
+    def alter(self, source, values):
+        pass
+
+    def run(self, stop):
+        self.runs += 1
+        self.time = np.linspace(0.0, min(stop, self.end), 2001)
+        self.alarm = np.where(self.time >= (self.rise if self.rise is not None else np.inf), self.vdd, 0.0)
+        return self.time
+
+    def wave(self, node):
+        return self.alarm
+
+
+def test_strike_latency_in_cycles():
+    start = 70e-9
+    latency = FakeStrikeBench(start + 0.5 * bench.PERIOD, start + 0.6 * bench.PERIOD).strike(40e-6, start, 10e-9)
+    assert latency == pytest.approx(0.5, abs=0.01)
+
+
+def test_strike_missed_runs_to_its_end_and_stop_is_cleared():
+    fake = FakeStrikeBench(None, 1.0)
+    assert fake.strike(10e-6, 70e-9, 10e-9) is None
+    assert fake.commands[0].startswith("stop when v(alarm)") and fake.commands[-1] == "delete all"
+
+
+def test_strike_alarm_after_two_cycles_is_a_miss():
+    start = 70e-9
+    assert FakeStrikeBench(start + 2.2 * bench.PERIOD, 1.0).strike(40e-6, start, 10e-9) is None
+
+
+def test_strike_fails_on_an_early_alarm_or_a_short_run():
+    with pytest.raises(SimulationError):
+        FakeStrikeBench(10e-9, 12e-9).strike(40e-6, 70e-9, 10e-9)
+    with pytest.raises(SimulationError):
+        FakeStrikeBench(None, 90e-9).strike(40e-6, 70e-9, 10e-9)
