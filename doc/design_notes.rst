@@ -137,7 +137,7 @@ shorted dummy switches of the main fingers, and INW and INR about 41 fF each.
      - Schematic
      - Extracted core
    * - channel power at tt, uW
-     - 64.6
+     - 77.6 (CI)
      - 90.0
    * - trim step, tt, ss_cold, ff_hot, mV
      - 5.43, 5.14, not rerun
@@ -153,7 +153,8 @@ shorted dummy switches of the main fingers, and INW and INR about 41 fF each.
      - 1058
 
 The channel still calibrated, stayed quiet and caught the strike at every corner, but power and
-the trim step miss their limits, and the CPU time of every transient doubles. The channel benches
+the trim step miss their limits (a schematic run that used the core's LVS netlist, without its wire
+estimates, gave 64.6 uW, so that figure is not the schematic's), and the CPU time of every transient doubles. The channel benches
 therefore still simulate the schematic core (pending row ``extracted_rows``).
 
 A second drawing narrowed the metal 2 drain tracks and the metal 1 gate tracks and spread the gate
@@ -184,6 +185,18 @@ now committed.
 Narrow tracks cannot go much further, since both rows carry both drain tracks and both gate tracks
 end to end. The next drawing must drop the shorted switch on each main finger (24 devices and 12
 gates on each drain) and move the drain tracks to metal 3, with a target of about 12 fF a drain.
+
+Leakage of the bit buffers
+--------------------------
+
+The stronger bit buffers of 2/0.15 um (PMOS) and 1/0.15 um (NMOS) raised the channel's leakage at
+ff_hot from 3.6 nA to 1945 nA against the limit of 200 nA (leakage bench in CI), since the short
+channel leaks far more at 105 C than the 0.35 um one before. Only the PMOS must be strong, because
+the legs' kick pulls the switch gates down, so the next cut holds the high level with a long-channel
+PMOS of 4/0.35 um and returns the NMOS to 0.42/0.15 um. In a probe that cut leaked 3.7 nA at ff_hot,
+and at ss_cold the strongarm bench gave a trim step of 5.14 mV, a carry step of 6.5 mV from code 15
+to 16, a neighbour move of 0.38 mV and a guard slope of 2.61 mV a code (1.85 with the short-channel
+buffers). The leakage row stands in ``signoff/pending`` until that cut has been through CI.
 
 Front end offset shared by both latches
 ---------------------------------------
@@ -259,7 +272,7 @@ tt and 3.7 mV at ss_cold (probe).
 Power by part
 -------------
 
-Channel power at tt from the channel bench is 77.4 uW. By part, from the decks and probes above:
+Channel power at tt from the channel bench is 77.6 uW (CI run of the stronger bit buffers). By part, from the decks and probes above:
 
 .. list-table::
    :header-rows: 1
@@ -313,6 +326,63 @@ Front end and bias
 - INW minus INR recovers within 0.5 ns of a kick that reaches both inputs alike, which is what the
   latches compare.
 
+Crossings
+---------
+
+``make crossings`` ran the channel and strongarm benches once at five corners past the sign-off set
+(schematic, ``signoff sim`` with ``benches/crossings.toml``, on a loaded machine).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - works
+     - power, uW
+     - trim step, mV
+     - guard slope, mV a code
+     - neighbour move, mV
+   * - ff, 1.62 V, 105 C, R and C low
+     - 1
+     - 65.9
+     - 5.14
+     - 2.69
+     - 1.38
+   * - ss, 1.98 V, -40 C, R and C high
+     - 1
+     - 92.6
+     - 5.47
+     - 2.10
+     - 0.13
+   * - sf, 1.8 V, 27 C
+     - 1
+     - 77.9
+     - timed out
+     - timed out
+     - timed out
+   * - fs, 1.8 V, 27 C
+     - 1
+     - 76.9
+     - 3.77
+     - 1.90
+     - 1.38
+   * - ss, 1.62 V, -40 C, R and C low
+     - 1
+     - 64.4
+     - timed out
+     - timed out
+     - timed out
+
+The channel calibrates, stays quiet and catches the strike at every crossing. Two results miss:
+
+- At fs the trim step is 3.77 mV against 4.71, so the guard of 9 codes gives only 31 to 41 mV and
+  the threshold would fall below 40 mV. Its cause is not analysed yet, and it is listed in
+  ``signoff/pending`` (``crossings_fs``).
+- The strongarm bench at sf and at ss with R and C low passed the 20-minute limit of one run
+  while eight other simulations shared the cores. At sf the trip table it printed has steps of 8.8
+  to 9.1 mV at codes 14 to 17, so the step over the guard is likely above 7.06 mV there
+  (``crossings_sf``). Both runs are to be repeated on a quiet machine.
+- Power passes 80 uW at ss with 1.98 V (92.6 uW). The power limit is stated at tt only.
+
 CPU time per bench
 ------------------
 
@@ -334,7 +404,7 @@ time of a run by up to a fifth against a quiet machine.
      - 300 a corner
    * - threshold, one mismatch sample
      - 8 to 14
-     - THRESHOLD_SAMPLE
+     - 69 (four samples at 1.5 mV resolution, now 2 mV)
      - 60
    * - strongarm
      - 117
@@ -361,5 +431,7 @@ time of a run by up to a fifth against a quiet machine.
      - 49
      -
 
-The whole ``.ci/run`` of this state is in the README, with its CPU seconds. The strongarm bench is
+The clean-clone ``.ci/run`` of commit bad3701 used 17,668 CPU seconds in 50 minutes on 8 cores,
+with other simulations on the machine for its first 25 minutes. That is over the budget of 12,000 s
+(pending ``cpu_budget``), and the threshold bench, at 90 samples, is most of it. The strongarm bench is
 over its budget, since it bisects the trip point at all 32 codes with steady decisions.

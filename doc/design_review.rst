@@ -223,11 +223,12 @@ it. Where no bench covers a finding yet, the table says so and the open item is 
        less than sixteen units and the trip point fell from code 15 to 16.
      - breaks trim_lsb and guard_slope at ss_cold
      - Bit buffers of 2/0.15 um (PMOS) and 1/0.15 um (NMOS). The carry step at ss_cold went from 1.1
-       to 6.3 mV (probe).
+       to 6.3 mV (probe), but leakage at ff_hot rose to 1945 nA, so a long-channel PMOS of 4/0.35 um
+       is the next cut (pending ``leakage``).
      - strongarm bench at ss_cold (trip point at every code)
    * - R3-5
      - The first drawn core carries about 33 fF on each drain and 41 fF on each input against the
-       schematic's estimates of 5 fF, which raised channel power from 64.6 to 90 uW and the trim step
+       schematic's estimates of 5 fF, which raised channel power from 77.6 to 90 uW and the trim step
        from 5.4 to 7.9 mV at tt.
      - breaks power and trim_lsb once the channel simulates the drawn core
      - Narrower tracks took the drains to 28 fF. Dropping the main fingers' shorted switches and

@@ -3,9 +3,10 @@
 Doowell is a laser-fault detector channel for the deep-n-well-isolated p-well of a crypto core, in
 SKY130 at transistor level. A res_high_po sampling resistor turns photocurrent into well voltage,
 two PMOS source followers shift the well and its local ground to two interleaved StrongARM
-latches, and a set-reset latch holds the alarm. Each latch has a deliberately skewed input pair,
-so an idle evaluation resolves to no alarm, with a complementary 5-bit trim that a calibration
-engine in SystemVerilog sets at start-up.
+latches, and a set-reset latch holds the alarm. Each latch evaluates for a 4 ns pulse at its clock
+edge. Its input pair is deliberately skewed, so an idle evaluation resolves to no alarm, and carries
+a complementary 5-bit trim of unit devices, each with its own switch in its drain leg, that a
+calibration engine in SystemVerilog sets at start-up with a guard of 9 codes.
 
 ```
                VDD (deep n-well)                      IBIAS   EN
@@ -29,10 +30,12 @@ engine in SystemVerilog sets at start-up.
 
 ## Results
 
-All figures are from the schematic netlists (no layout is drawn yet), taken from the `signoff run`
-inside `.ci/run` on a clean clone of commit 9be905f, at tt (1.8 V, 27 C), ss_cold (1.62 V,
--40 C, high R and C) and ff_hot (1.98 V, 105 C, low R and C). Threshold rows use 30 fixed-seed
-mismatch samples a corner; mean and sigma are given for each latch. The noise figure is an estimate from .noise.
+Channel figures are from the schematic netlists, taken from the `signoff run` inside `.ci/run` on a
+clean clone of commit bad3701, at tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C,
+high R and C) and ff_hot (1.98 V, 105 C, low R and C). Threshold rows use 30 fixed-seed mismatch
+samples a corner, with mean and sigma given for each latch. The noise figure is an estimate from
+.noise. Every decision figure reads steady operation, the fourth decision after the operating point
+or later.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -40,18 +43,32 @@ mismatch samples a corner; mean and sigma are given for each latch. The noise fi
 | calibration cycles | at most 64 | 37.8 | 37.8 | 37.8 | met |
 | alarms over 100 idle cycles | 0 | 0 | 0 | 0 | met |
 | alarms after an EN low-high cycle (project row) | 0 | 0 | 0 | 0 | met |
-| power, uW | at most 80 at tt | 75.8 | 64.9 | 88.6 | met |
-| minimum detected current, 10 ns, worst phase, uA | at most 40 | 20 | 20 | 25 | met |
-| alarm latency at 40 uA, cycles | at most 2 | 0.79 | 0.79 | 0.75 | met |
-| threshold mean, latch A and B, mV | 40 to 60 | 48.9, 55.9 | 41.2, 53.3 | 47.2, 56.7 | met |
-| threshold sigma, latch A and B, mV | at most 6 | 12.5, 12.0 | 29.5, 13.3 | 13.1, 10.9 | missed, pending |
-| sigma before trim, latch A, mV | reported | 11.8 | 28.1 | 9.2 | stretch |
-| trip codes of the search (project rows) | 1 to 23 | 8 to 15 | 8 to 15 | 8 to 15 | met |
-| guard over well-referred noise | at least 10 | 93 | 120 | 74 | met |
-| leakage at ff_hot, nA | at most 200 | | | 3.5 | met |
-| trim step, well-referred, mV (project row) | 5.33 to 8 | 6.84 | 12.4 | 5.73 | missed at ss_cold, pending |
-| trip point moved by the other latch's code, mV (project row) | at most 2 | 12.75 | 2.25 | 19.5 | missed, pending |
-| minimum detected charge, 100 ps pulse, pC (stretch) | at most 0.3 | | | 0.26 | stretch |
+| power, uW | at most 80 at tt | 77.6 | 65.7 | 96.1 | met |
+| minimum detected current, 10 ns, worst phase, uA | at most 40 | 21.0 | 19.4 | 21.6 | met |
+| alarm latency at 40 uA, cycles | at most 2 | 0.71 | 0.75 | 0.69 | met |
+| threshold mean, latch A and B, mV | 40 to 60 | 47.7, 45.1 | 43.9, 40.6 | 49.3, 46.6 | met |
+| threshold sigma, latch A, mV | at most 6 | 4.86 | 4.98 | 4.50 | met |
+| threshold sigma, latch B, mV (project row) | at most 6 | 6.40 | 5.28 | 5.73 | missed at tt, pending |
+| threshold sigma, stretch, mV | at most 3 | 4.86 | 4.98 | 4.50 | stretch, missed |
+| sigma before trim, latch A at code 20, mV | reported | 7.79 | 9.07 | 7.43 | reported |
+| trip codes of the search (project rows) | 1 to 23 | 8 to 14 | 7 to 15 | 8 to 14 | met |
+| guard over well-referred noise (estimate from .noise) | at least 10 | 107 | 118 | 98 | met |
+| leakage at ff_hot, nA | at most 200 | | | 1945 | missed, pending |
+| trim step over the guard, mV (project row) | 4.71 to 7.06 | 5.43 | 5.14 | 5.70 | met |
+| guard slope, mV a code (project row) | at most 2 | 3.05 | 1.85 | 3.20 | missed at tt and ff_hot, pending |
+| trip point moved by the other latch's code, mV (project row) | at most 2 | 0.38 | 1.13 | 1.63 | met |
+| phase skew, ns (project row) | -0.5 to 0.5 | 0.001 | -0.020 | 0.010 | met |
+| minimum detected charge, 100 ps pulse, pC | at most 0.3 (stretch) | 0.225 | 0.206 | 0.234 | stretch, met |
+
+The strongarm core is drawn (`layout/strongarm_core.tcl`) and signed off alone in
+`signoff/strongarm_core.toml` with DRC and LVS clean. Its own row, the regeneration time from PHI to a
+0.9 V output split on the extracted core, is 1.40, 2.66 and 0.94 ns at tt, ss_cold and ff_hot (at most 3.5, same CI run).
+The channel benches do not use the extracted core yet, since its drain wiring raised power and the
+trim step past their limits (design notes, pending `extracted_rows`). The leakage row was met at
+3.6 nA before the bit buffers were strengthened, and a cut with long-channel PMOS buffers leaked
+3.7 nA in a probe (design notes).
+
+![Strongarm core layout](doc/strongarm_core_layout.png)
 
 The model, the logic bench, the reset test and the flow are not built yet, and their rows stand in
 `signoff/pending` with the parts that are still to come.
@@ -67,8 +84,11 @@ On a fresh machine with the tools below, from the project's root:
 
 `.ci/run` builds everything from source, runs `make test`, runs `signoff run` on each configuration in
 `signoff/`, and prints `signoff/pending`, the list of rows and parts that are not met or not built yet.
-On 8 cores the whole run took 78 minutes, over the 30-minute aim, and most of it is the
-threshold bench's 90 mismatch samples.
+The clean-clone run of commit bad3701 took 50 minutes on 8 cores and 17,668 CPU seconds (user and
+system), over the plan's budget of 12,000; other simulations shared the machine for its first 25
+minutes, which raises each run's CPU time. Its `signoff run` of `signoff/doowell.toml` ended SIGNOFF
+FAIL on the leakage row alone, which has stood in `signoff/pending` since, so the same figures now
+give SIGNOFF OPEN, and `signoff/strongarm_core.toml` ended SIGNOFF PASS.
 
 ## Tools
 
@@ -77,6 +97,7 @@ threshold bench's 90 mismatch samples.
 | signoff | the project's sign-off; only a last line of SIGNOFF PASS is signed off |
 | ngspice 45 with XSPICE and d_cosim (shared library too) | every bench |
 | xschem | the leaf netlists |
+| Magic 8.3, Netgen and KLayout with its Python module | the strongarm core's layout, its DRC, LVS and extraction, and its plot |
 | Icarus Verilog 13 | the calibrator in d_cosim and its test |
 | Python 3.11 with numpy and pytest | bench scripts and tests |
 | the SKY130 kit under `$PDK_ROOT` | devices, models and the fixtures' standard cells |
@@ -85,11 +106,12 @@ threshold bench's 90 mismatch samples.
 
 | Path | Contents |
 |---|---|
-| `cells/` | the six leaf schematics and their symbols |
-| `spice/channel.spice` | the channel above the leaves, with wire-load estimates between blocks |
+| `cells/` | the leaf schematics and their symbols; the strongarm's two leaves, `strongarm_core` and `strongarm_logic`, are written by `scripts/strongarm_cell.py` (`make schematics`) |
+| `layout/` | the Magic script that draws the strongarm core, and the script that plots it (`make layout`, `make layout-png`) |
+| `spice/channel.spice` | the channel and the strongarm above the leaves, with wire-load estimates between blocks |
 | `rtl/` | the calibrator and its d_cosim wrapper |
-| `benches/` | the channel and leakage decks and the shared fixtures (well model, bias sink, drivers and loads) |
+| `benches/` | the channel, leakage, phases and core decks, the shared fixtures (well model, bias sink, drivers and loads), and the corners of `make crossings` |
 | `doowell/` | the command benches and their measurements |
-| `tests/` | tests of the calibrator and the measurements, and the planted fault |
-| `signoff/` | the sign-off configuration, the copy of the locked limits, and the pending list |
-| `doc/` | design notes and the design review table |
+| `tests/` | tests of the calibrator and the measurements, and the planted faults |
+| `signoff/` | the sign-off configurations (the channel, and the drawn core alone), the copy of the locked limits, and the pending list |
+| `doc/` | design notes, the design review table, and the core's layout plot (made by `make layout-png` from `layout/plot.py`) |
