@@ -140,13 +140,13 @@ shorted dummy switches of the main fingers, and INW and INR about 41 fF each.
      - 77.6 (CI)
      - 90.0
    * - trim step, tt, ss_cold, ff_hot, mV
-     - 5.43, 5.14, not rerun
+     - 5.43, 5.14, 5.70 (CI)
      - 7.86, 7.77, 7.62
    * - guard slope, tt, ss_cold, ff_hot, mV a code
-     - 3.05, 1.85, not rerun
+     - 3.05, 1.85, 3.20 (CI)
      - 5.06, 4.94, 4.74
    * - neighbour move, tt, ss_cold, ff_hot, mV
-     - 0.375, 1.125, not rerun
+     - 0.375, 1.125, 1.625 (CI)
      - 0.375, 0.375, 0.125
    * - strongarm bench CPU at tt, s
      - 564
