@@ -54,6 +54,10 @@ Simulation time
 - One switch for each binary group instead of one for each unit cut a steady run from 4.75 to
   3.25 s of CPU, but drew 84.5 uW at tt and gave a guard slope of 4.3 mV a code, so the unit
   switches stay.
+- A trim staircase now ends one read after both TRIP outputs are high, since later reads cannot
+  change the search's result. At tt on one mismatch sample the staircase went from 3254 to 2642
+  time points and from 18.2 to 14.8 s of CPU, with the same codes (profile of the threshold
+  bench's first run).
 - A detected strike now ends its run once ALARM is high (ngspice's ``stop when``), which saved
   about 40% of a detected run in mdc. A run that ends early without an alarm fails.
 - mdc spent most of its runs bisecting each coarse phase from 0 to 80 uA and refining every coarse
@@ -196,7 +200,9 @@ the legs' kick pulls the switch gates down, so the next cut holds the high level
 PMOS of 4/0.35 um and returns the NMOS to 0.42/0.15 um. In a probe that cut leaked 3.7 nA at ff_hot,
 and at ss_cold the strongarm bench gave a trim step of 5.14 mV, a carry step of 6.5 mV from code 15
 to 16, a neighbour move of 0.38 mV and a guard slope of 2.61 mV a code (1.85 with the short-channel
-buffers). The leakage row stands in ``signoff/pending`` until that cut has been through CI.
+buffers). That cut is now in the design. Through ``signoff sim`` it leaked 3.67 nA at ff_hot, and
+the strongarm bench gave trim steps of 5.43, 5.14 and 5.52 mV, guard slopes of 2.87, 2.61 and
+2.79 mV a code and neighbour moves of 1.13, 0.38 and 1.63 mV at tt, ss_cold and ff_hot.
 
 Front end offset shared by both latches
 ---------------------------------------

@@ -222,10 +222,11 @@ it. Where no bench covers a finding yet, the table says so and the open item is 
        evaluation, more on a line with sixteen gates, so at ss_cold the sixteen-unit group weighed
        less than sixteen units and the trip point fell from code 15 to 16.
      - breaks trim_lsb and guard_slope at ss_cold
-     - Bit buffers of 2/0.15 um (PMOS) and 1/0.15 um (NMOS). The carry step at ss_cold went from 1.1
-       to 6.3 mV (probe), but leakage at ff_hot rose to 1945 nA, so a long-channel PMOS of 4/0.35 um
-       is the next cut (pending ``leakage``).
-     - strongarm bench at ss_cold (trip point at every code)
+     - Bit buffer PMOS of 4/0.35 um holds the high level, and the NMOS stays 0.42/0.15 um, since the
+       kick pulls the gates down. A short-channel cut (2/0.15 and 1/0.15 um) restored the carry but
+       leaked 1945 nA at ff_hot. The long-channel PMOS leaks 3.7 nA, with a trim step of 5.43,
+       5.14 and 5.52 mV at tt, ss_cold and ff_hot.
+     - strongarm bench (trip point at every code), leakage bench
    * - R3-5
      - The first drawn core carries about 33 fF on each drain and 41 fF on each input against the
        schematic's estimates of 5 fF, which raised channel power from 77.6 to 90 uW and the trim step

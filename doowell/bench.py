@@ -165,9 +165,37 @@ class ChannelBench:
         self.set_bits("b", [staircase_bit(bit, rising_edge(DISCARDS + 1) + CODE_DELAY, start) for bit in range(5)])
         self.set_well()
         self.set_clear(1.0)
-        time = self.run(falling_edge(DISCARDS + reads - 1) + READ_DELAY)
-        return {latch: signals.trim_search(self.reads(time, latch, DISCARDS, reads), GUARD, start)
+        stop = falling_edge(DISCARDS + reads - 1) + READ_DELAY
+        time = self.run_until_both_trip(stop, falling_edge(DISCARDS) + READ_DELAY)
+        return {latch: signals.trim_search(self.reads(time, latch, DISCARDS, self.reads_within(time, latch, DISCARDS, reads)),
+                                           GUARD, start)
                 for latch in "ab"}
+
+    def run_until_both_trip(self, stop, earliest):
+        """A transient that ends one read after both TRIP outputs are high, or at stop.
+
+        Reads after the first trip of both latches do not change the search's result.
+        """
+        high = 0.75 * self.vdd
+        self.session.command(f"stop when v(tripa) > {high:.4g} when v(tripb) > {high:.4g} when time > {earliest:.6g}")
+        try:
+            time = self.run(stop)
+        finally:
+            self.session.command("delete all")
+        end = time[-1] + READ_DELAY + 1e-9
+        if end < stop:
+            self.session.command(f"stop when time > {end:.6g}")
+            try:
+                self.session.command("resume")
+            finally:
+                self.session.command("delete all")
+            time = self.session.vector("time")
+        return time
+
+    @staticmethod
+    def reads_within(time, latch, first, count):
+        """How many of a latch's reads from decision first on lie within the transient."""
+        return sum(decision_edge(latch, n) + READ_DELAY <= time[-1] for n in range(first, first + count))
 
     def search(self, start=SEARCH_START, reads=SEARCH_READS):
         """The calibrator's result from a staircase that starts a few codes above the trip.

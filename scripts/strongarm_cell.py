@@ -152,10 +152,10 @@ def design(sizes):
             pmos(f"MPKEEP_EN{bit}", hold, "TAKE", keep_p, 0.42, 0.35, 1, "off while open"),
             nmos(f"MNKEEP_EN{bit}", hold, "TAKEB", keep_n, 0.42, 0.15, 1, "off while open"),
             nmos(f"MNKEEP{bit}", keep_n, holdb, "VSS", 0.42, 0.15, 1, "weak keeper"),
-            pmos(f"MPBIT{bit}", bitn, holdb, "VDD", 2.0, 0.15, 1, "holds the switch gates against the legs' kick"),
-            nmos(f"MNBIT{bit}", bitn, holdb, "VSS", 1.0, 0.15, 1, "holds the switch gates against the legs' kick"),
-            pmos(f"MPBITB{bit}", bitb, hold, "VDD", 2.0, 0.15, 1, "holds the switch gates against the legs' kick"),
-            nmos(f"MNBITB{bit}", bitb, hold, "VSS", 1.0, 0.15, 1, "holds the switch gates against the legs' kick"),
+            pmos(f"MPBIT{bit}", bitn, holdb, "VDD", 4.0, 0.35, 1, "holds the switch gates high against the legs' kick; long channel for leakage"),
+            nmos(f"MNBIT{bit}", bitn, holdb, "VSS", 0.42, 0.15, 1, "minimum; the kick pulls the gates down, not up"),
+            pmos(f"MPBITB{bit}", bitb, hold, "VDD", 4.0, 0.35, 1, "holds the switch gates high against the legs' kick; long channel for leakage"),
+            nmos(f"MNBITB{bit}", bitb, hold, "VSS", 0.42, 0.15, 1, "minimum; the kick pulls the gates down, not up"),
         ]))
 
     def nand(name, out, first, second):

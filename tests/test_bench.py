@@ -125,3 +125,51 @@ def test_strike_fails_on_an_early_alarm_or_a_short_run():
         FakeStrikeBench(10e-9, 12e-9).strike(40e-6, 70e-9, 10e-9)
     with pytest.raises(SimulationError):
         FakeStrikeBench(None, 90e-9).strike(40e-6, 70e-9, 10e-9)
+
+
+def test_reads_within_counts_each_latch_on_its_own_edges():
+    end = bench.rising_edge(5) + bench.READ_DELAY
+    time = np.linspace(0.0, end, 101)
+    assert bench.ChannelBench.reads_within(time, "a", bench.DISCARDS, 14) == 4
+    assert bench.ChannelBench.reads_within(time, "b", bench.DISCARDS, 14) == 3
+    assert bench.ChannelBench.reads_within(time, "a", bench.DISCARDS, 2) == 2
+
+
+class FakeStaircaseBench(bench.ChannelBench):
+    """A bench whose transient stops at trip (both TRIP outputs high) and whose resume runs to its stop."""
+
+    def __init__(self, trip):
+        self.vdd = 1.8
+        self.commands = []
+        self.trip = trip
+        self.session = self
+        self.runs = 0
+
+    def command(self, text):
+        self.commands.append(text)
+        if text == "resume":
+            stop = float(self.commands[-2].split(">")[1])
+            self.time = np.linspace(0.0, stop, 101)
+
+    def run(self, stop):
+        self.runs += 1
+        self.time = np.linspace(0.0, min(stop, self.trip), 101)
+        return self.time
+
+    def vector(self, name):
+        return self.time
+
+
+def test_staircase_run_ends_one_read_after_both_trips():
+    trip = bench.falling_edge(9) + 2e-9
+    time = FakeStaircaseBench(trip).run_until_both_trip(1e-6, 50e-9)
+    assert time[-1] == pytest.approx(trip + bench.READ_DELAY + 1e-9, rel=1e-6)
+    assert bench.ChannelBench.reads_within(time, "b", bench.DISCARDS, 14) == 8
+
+
+def test_staircase_run_without_both_trips_runs_to_its_stop():
+    fake = FakeStaircaseBench(1.0)
+    time = fake.run_until_both_trip(300e-9, 50e-9)
+    assert time[-1] == pytest.approx(300e-9)
+    assert "resume" not in fake.commands and fake.commands[-1] == "delete all"
+    assert fake.commands[0].startswith("stop when v(tripa)") and "v(tripb)" in fake.commands[0]
