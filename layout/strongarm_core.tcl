@@ -4,21 +4,22 @@ cellname rename (UNNAMED) strongarm_core
 set out [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout/strongarm_core"}] ;# without extension
 
 # DRAWING PRIMITIVES
-# Row geometry is written in a local frame. The second row is the first turned by 180 degrees about
-# the array centre, so every coordinate goes through the transform below.
-set flip 1
-set shift 0.0
+# Row geometry is written in a local frame, with the gate channel above the diffusion and the bit
+# channel below. Each row maps it to the array by a mirror in x or y and a vertical offset.
+set fx 1
+set fy 1
+set oy 0.0
 
 proc grid {value} {
     return [expr {round($value / 0.005)}]
 }
 
 proc rect {layer x1 y1 x2 y2} {
-    global flip shift
-    set ax [expr {$flip * $x1}]
-    set bx [expr {$flip * $x2}]
-    set ay [expr {$flip * ($y1 + $shift)}]
-    set by [expr {$flip * ($y2 + $shift)}]
+    global fx fy oy
+    set ax [expr {$fx * $x1}]
+    set bx [expr {$fx * $x2}]
+    set ay [expr {$fy * $y1 + $oy}]
+    set by [expr {$fy * $y2 + $oy}]
     box values [grid [expr {min($ax, $bx)}]] [grid [expr {min($ay, $by)}]] [grid [expr {max($ax, $bx)}]] [grid [expr {max($ay, $by)}]]
     paint $layer
 }
@@ -59,7 +60,7 @@ proc via1_at {x y} {
 proc via2_at {x y} {
     square via2 $x $y 0.28
     rect m2 [expr {$x - 0.185}] [expr {$y - 0.15}] [expr {$x + 0.185}] [expr {$y + 0.15}]
-    square m3 $x $y 0.40
+    square m3 $x $y 0.34
 }
 
 # Poly contact with its local interconnect pad, the 0.08 um enclosures along the axis named by wide
@@ -88,10 +89,9 @@ set switch_l 0.15
 set switch_w 0.45
 set tail_gap 0.29
 set leg_gap 0.42
-set drain_gap 0.34
+set drain_gap 0.35
 set half_pitch [expr {$tail_gap / 2 + $unit_l + $leg_gap + $switch_l + $drain_gap / 2}]
-set pairs 25
-set row_y 1.9
+set halves 25
 
 # Offsets along a half from its tail contact
 set at_unit [expr {$tail_gap / 2 + $unit_l / 2}]
@@ -99,50 +99,40 @@ set at_leg [expr {$tail_gap / 2 + $unit_l + $leg_gap / 2}]
 set at_switch [expr {$tail_gap / 2 + $unit_l + $leg_gap + $switch_l / 2}]
 set at_drain $half_pitch
 
-# Local heights, with up pointing at the gate channel
-set drain_track 0.44
-set gate_track_near 0.87
-set gate_track_far 1.55
+# Local heights. The gate channels of two rows face each other across gate_gap.
+set gate_y 0.85
+set gate_gap 0.6
+set drain_y -0.5
 set tie_y 0.5
 set bit_track_first -1.0
 set bit_pitch 0.4
 
-proc tail_x {index} {
-    global half_pitch pairs
-    return [expr {($index - $pairs / 2.0) * 2 * $half_pitch}]
+# Row centres: A and D hold the W side, B and C the R side
+set y_b [expr {$bit_pitch / 2 - $bit_track_first + 5 * $bit_pitch}]
+set y_a [expr {$y_b + 2 * $gate_y + $gate_gap}]
+
+# Contact i of a row, from the left of its local frame. Even contacts go to TAIL, odd ones to the drain.
+proc contact_x {index} {
+    global half_pitch halves
+    return [expr {($index - $halves / 2.0) * $half_pitch}]
 }
 
 # PLACEMENT
-# Row 0, half by half from the left. The couples are mirror pairs of pairs (k and 24 - k) with the
-# same side and groups, so every group of 2 or more units has its centroid at the array centre once
-# row 1, the 180 degree turn of row 0 with the sides swapped, is added.
-set couples {
-    {R FIX MAIN} {W MAIN 4} {R 4 3} {W 4 3} {R MAIN 4} {W 2 MAIN}
-    {R 4 2} {W 3 4} {R 3 MAIN} {W MAIN 4} {R 4 FIX}
-}
-set row0 [lrepeat 50 {}]
-set k 0
-foreach couple $couples {
-    lassign $couple side outer inner
-    lset row0 [expr {2 * $k}] [list $side $outer]
-    lset row0 [expr {2 * $k + 1}] [list $side $inner]
-    lset row0 [expr {49 - 2 * $k}] [list $side $outer]
-    lset row0 [expr {48 - 2 * $k}] [list $side $inner]
-    incr k
-}
-# Centre pairs hold the odd groups
-lset row0 22 {W FIX}
-lset row0 23 {W 1}
-lset row0 24 {R 1}
-lset row0 25 {R 0}
-lset row0 26 {W FIX}
-lset row0 27 {W FIX}
+# Half i runs between contacts i and i + 1. The table is nearly symmetric about the centre half,
+# and rows C and D are rows B and A turned about the array centre, so every group of two or more
+# units on a side has its centroid at the array centre. The centre half holds the odd unit of the
+# fixed group in rows A and B and bit 0 in rows C and D.
+set placement {4 MAIN 3 4 MAIN 2 4 FIX MAIN 4 3 1 CENTRE FIX 3 4 MAIN FIX 4 2 MAIN 4 3 MAIN 4}
 
 proc other {side} {
     return [expr {$side eq "W" ? "R" : "W"}]
 }
 
 # NETS
+proc input_net {side} {
+    return [expr {$side eq "W" ? "INW" : "INR"}]
+}
+
 proc switch_net {side group} {
     if {$group eq "FIX"} {
         return [expr {$side eq "W" ? "VSS" : "VDD"}]
@@ -150,40 +140,41 @@ proc switch_net {side group} {
     return [expr {$side eq "W" ? "BITB\[$group\]" : "BIT\[$group\]"}]
 }
 
-# Bit tracks of a row, from the row outwards. The other row has the same order with the sides swapped.
-set bit_groups {4 3 2 1 0 FIX}
-proc bit_tracks {side} {
-    global bit_groups
-    set tracks {}
-    foreach group $bit_groups {
-        lappend tracks [switch_net $side $group] [switch_net [other $side] $group]
-    }
-    return $tracks
+# Bit tracks from the row outwards, the busiest first
+set bit_groups {4 FIX 3 2 1 0}
+proc bit_y {group} {
+    global bit_groups bit_track_first bit_pitch
+    return [expr {$bit_track_first - [lsearch -exact $bit_groups $group] * $bit_pitch}]
 }
 
-# Straps beyond the row ends: gate inputs first, then the bit lines, W nets on the left
-set row_end [expr {[tail_x 0] - $half_pitch - 0.145}]
-set gate_strap_x [expr {$row_end - 0.65}]
-set bit_strap_x [expr {$gate_strap_x - 0.7}]
+# Straps beyond the row ends: W nets on the left, R nets on the right, inputs nearest the rows
+set row_end [expr {[contact_x $halves] + $half_pitch + 0.145}]
+set gate_strap_x [expr {$row_end + 0.65}]
+set bit_strap_x [expr {$gate_strap_x + 0.7}]
 set strap_pitch 0.5
 proc strap_x {net} {
-    global bit_groups bit_strap_x strap_pitch
-    foreach side {W R} sign {1 -1} {
+    global bit_groups bit_strap_x gate_strap_x strap_pitch
+    foreach side {W R} sign {-1 1} {
+        if {$net eq [input_net $side]} {
+            return [expr {$sign * $gate_strap_x}]
+        }
         set index [lsearch -exact [lmap group $bit_groups {switch_net $side $group}] $net]
         if {$index >= 0} {
-            return [expr {$sign * ($bit_strap_x - $index * $strap_pitch)}]
+            return [expr {$sign * ($bit_strap_x + $index * $strap_pitch)}]
         }
     }
     error "no strap for $net"
 }
 
-# ONE HALF OF A PAIR
-# Along dir from the shared tail contact: unit gate, leg, switch gate, drain contact. A main finger
-# ties its leg and switch gate to the drain, and an end dummy ties everything to TAIL, so LVS drops
-# both dummy devices. Diffusion is painted for every half before any contact.
+# ONE HALF
+# Along dir from its tail contact: unit gate, leg, switch gate, drain contact. A main finger has
+# no switch, so its leg runs straight to the drain contact. An end dummy ties all of its contacts
+# and gates together, so LVS drops both of its devices. The row holds an odd number of halves, so
+# the dummy at its right end sits on a drain contact and belongs to that drain. Diffusion is
+# painted for every half before any contact.
 proc draw_half {pass x_tail dir side group} {
     global unit_l unit_w switch_l switch_w at_unit at_leg at_switch at_drain
-    global drain_track gate_track_near gate_track_far tie_y bit_track_first bit_pitch row_tracks up_side
+    global gate_y drain_y tie_y tracks track_y
     set xu [expr {$x_tail + $dir * $at_unit}]
     set xl [expr {$x_tail + $dir * $at_leg}]
     set xs [expr {$x_tail + $dir * $at_switch}]
@@ -199,146 +190,139 @@ proc draw_half {pass x_tail dir side group} {
         rect ndiff $step -$sw $xd $sw
         if {$group eq "END"} {
             rect ndiff $xd -$sw [expr {$xd + $dir * 0.145}] $sw
+            rect ndiff $x_tail -$uw [expr {$x_tail - $dir * 0.145}] $uw
         }
         return
     }
 
-    # Unit gate toward the gate channel, switch gate toward the bit channel
-    set gate_y [expr {$side eq $up_side ? $gate_track_far : $gate_track_near}]
-    set drain_y [expr {$side eq $up_side ? $drain_track : -$drain_track}]
-    set end_y [expr {$tie_y - 0.015}]
-    switch $group {
-        END {
-            set unit_top [expr {$end_y + 0.165}]
-            set switch_bottom [expr {-$tie_y - 0.165}]
-        }
-        MAIN {
-            set unit_top [expr {$gate_y + 0.135}]
-            set switch_bottom [expr {-$tie_y - 0.165}]
-        }
-        default {
-            set unit_top [expr {$gate_y + 0.135}]
-            set bit_y [expr {$bit_track_first - [lsearch -exact $row_tracks [switch_net $side $group]] * $bit_pitch}]
-            set switch_bottom [expr {$bit_y - 0.165}]
-        }
-    }
-    rect poly [expr {$xu - $unit_l / 2}] [expr {-$uw - 0.13}] [expr {$xu + $unit_l / 2}] $unit_top
-    rect poly [expr {$xs - $switch_l / 2}] $switch_bottom [expr {$xs + $switch_l / 2}] [expr {$sw + 0.13}]
-    rect nfetlvt [expr {$xu - $unit_l / 2}] -$uw [expr {$xu + $unit_l / 2}] $uw
-    rect nfet [expr {$xs - $switch_l / 2}] -$sw [expr {$xs + $switch_l / 2}] $sw
     diff_contact ndc $xd 0 0.17
-
-    switch $group {
-        END {
-            diff_contact ndc $xl 0 0.17
-            poly_contact $xs -$tie_y y
-            poly_contact $xu $end_y y
-            rect li [expr {$xl - $dir * 0.085}] [expr {-$tie_y - 0.085}] [expr {$xd + $dir * 0.085}] 0.165
-            rect li [expr {$x_tail - $dir * 0.085}] -0.165 [expr {$xl + $dir * 0.085}] [expr {$end_y + 0.085}]
-            return
-        }
-        MAIN {
-            diff_contact ndc $xl 0 0.17
-            poly_contact $xs -$tie_y y
-            rect li [expr {$xl - $dir * 0.085}] [expr {-$tie_y - 0.085}] [expr {$xd + $dir * 0.085}] 0.165
-        }
-        default {
-            poly_contact $xs $bit_y y
-            square mcon $xs $bit_y 0.17
-        }
+    if {$group eq "END"} {
+        set end_y [expr {$tie_y - 0.015}]
+        rect poly [expr {$xu - $unit_l / 2}] [expr {-$uw - 0.13}] [expr {$xu + $unit_l / 2}] [expr {$end_y + 0.165}]
+        rect poly [expr {$xs - $switch_l / 2}] [expr {-$tie_y - 0.165}] [expr {$xs + $switch_l / 2}] [expr {$sw + 0.13}]
+        rect nfetlvt [expr {$xu - $unit_l / 2}] -$uw [expr {$xu + $unit_l / 2}] $uw
+        rect nfet [expr {$xs - $switch_l / 2}] -$sw [expr {$xs + $switch_l / 2}] $sw
+        diff_contact ndc $x_tail 0 0.17
+        diff_contact ndc $xl 0 0.17
+        poly_contact $xs -$tie_y y
+        poly_contact $xu $end_y y
+        rect li [expr {$xl - $dir * 0.085}] [expr {-$tie_y - 0.085}] [expr {$xd + $dir * 0.085}] 0.165
+        rect li [expr {$x_tail - $dir * 0.085}] -0.165 [expr {$xl + $dir * 0.085}] [expr {$end_y + 0.085}]
+        return
     }
-    vbar li $xd 0 [expr {$drain_y + ($drain_y > 0 ? 0.085 : -0.085)}] 0.17
-    mcon_at $xd $drain_y
-    via1_at $xd $drain_y
+
+    # Unit gate up to the gate track
+    rect poly [expr {$xu - $unit_l / 2}] [expr {-$uw - 0.13}] [expr {$xu + $unit_l / 2}] [expr {$gate_y + 0.135}]
+    rect nfetlvt [expr {$xu - $unit_l / 2}] -$uw [expr {$xu + $unit_l / 2}] $uw
     poly_contact $xu $gate_y x
     mcon_at $xu $gate_y
+    lappend tracks([input_net $side]) $xu
+    set track_y([input_net $side]) $gate_y
+
+    # Switch gate down to its bit track
+    if {$group ne "MAIN"} {
+        set y [bit_y $group]
+        rect poly [expr {$xs - $switch_l / 2}] [expr {$y - 0.165}] [expr {$xs + $switch_l / 2}] [expr {$sw + 0.13}]
+        rect nfet [expr {$xs - $switch_l / 2}] -$sw [expr {$xs + $switch_l / 2}] $sw
+        poly_contact $xs $y y
+        square mcon $xs $y 0.17
+        lappend tracks([switch_net $side $group]) $xs
+        set track_y([switch_net $side $group]) $y
+    }
+
+    # Drain contact down to the drain track on metal 3
+    vbar li $xd 0 [expr {$drain_y - 0.085}] 0.17
+    mcon_at $xd $drain_y
+    via1_at $xd $drain_y
+    via2_at $xd $drain_y
 }
 
 # ONE ROW
-proc draw_row {content} {
-    global pairs half_pitch gate_strap_x bit_track_first bit_pitch flip
-    global gate_track_near gate_track_far drain_track row_tracks
+# Tracks run from their strap to the last contact on them
+proc draw_row {side groups} {
+    global halves fx tracks track_y drain_y
+    array unset tracks
+    array unset track_y
 
     foreach pass {diffusion wiring} {
-        draw_half $pass [tail_x 0] -1 W END
-        draw_half $pass [tail_x $pairs] 1 W END
-        for {set h 0} {$h < 2 * $pairs} {incr h} {
-            lassign [lindex $content $h] side group
-            set k [expr {$h / 2}]
-            if {$h % 2 == 0} {
-                draw_half $pass [tail_x $k] 1 $side $group
+        draw_half $pass [contact_x 0] -1 $side END
+        draw_half $pass [contact_x [expr {$halves + 1}]] -1 $side END
+        for {set i 0} {$i < $halves} {incr i} {
+            set group [lindex $groups $i]
+            if {$i % 2 == 0} {
+                draw_half $pass [contact_x $i] 1 $side $group
             } else {
-                draw_half $pass [tail_x [expr {$k + 1}]] -1 $side $group
+                draw_half $pass [contact_x [expr {$i + 1}]] -1 $side $group
             }
         }
     }
 
-    # Tail contacts land on the TAIL line over the row, on metal 1 to keep it away from the drain
-    # tracks on metal 2 above and below
-    set left [expr {[tail_x 0] - 0.2}]
-    set right [expr {[tail_x $pairs] + 0.2}]
-    for {set k 0} {$k <= $pairs} {incr k} {
-        set x [tail_x $k]
+    # Tail contacts on a metal 1 line along the diffusion
+    for {set i 0} {$i <= $halves} {incr i 2} {
+        set x [contact_x $i]
         diff_contact ndc $x 0 0.17
         square mcon $x 0 0.17
     }
-    hbar m1 $left $right 0 0.23
-    hbar m2 $left $right $drain_track 0.14
-    hbar m2 $left $right -$drain_track 0.14
+    hbar m1 [expr {[contact_x 0] - 0.2}] [expr {[contact_x [expr {$halves - 1}]] + 0.2}] 0 0.23
+    hbar m3 [contact_x 1] [contact_x $halves] $drain_y 0.34
 
-    # Gate channel: the far track runs to the strap on the left, the near one to the right
-    hbar m1 $gate_strap_x $right $gate_track_far 0.14
-    via1_at $gate_strap_x $gate_track_far
-    hbar m1 $left [expr {-$gate_strap_x}] $gate_track_near 0.14
-    via1_at [expr {-$gate_strap_x}] $gate_track_near
-
-    # Bit channel: each track runs to its own strap
-    set y $bit_track_first
-    foreach net $row_tracks {
-        set x [expr {$flip * [strap_x $net]}]
-        if {$x < 0} {
-            hbar m1 $x $right $y 0.23
-        } else {
-            hbar m1 $left $x $y 0.23
-        }
-        via1_at $x $y
-        set y [expr {$y - $bit_pitch}]
+    foreach net [array names tracks] {
+        set x [expr {$fx * [strap_x $net]}]
+        set xs [concat $tracks($net) $x]
+        set width [expr {$net eq [input_net $side] ? 0.14 : 0.23}]
+        hbar m1 [expr {[tcl::mathfunc::min {*}$xs] - 0.16}] [expr {[tcl::mathfunc::max {*}$xs] + 0.16}] $track_y($net) $width
+        via1_at $x $track_y($net)
     }
 }
 
 # ROWS
-# Row 1 is row 0 turned about the array centre with W and R swapped, so the rows share one drawing
-# in the local frame of row 0 and every W device has its R twin at the opposite point.
-set shift [expr {-$row_y}]
-set flip 1
-set up_side W
-set row_tracks [bit_tracks W]
-draw_row $row0
-set flip -1
-set up_side R
-set row_tracks [bit_tracks R]
-draw_row [lmap half $row0 {list [other [lindex $half 0]] [lindex $half 1]}]
-set flip 1
-set shift 0.0
-
+set row_w [lmap group $placement {expr {$group eq "CENTRE" ? "FIX" : $group}}]
+set row_wb [lmap group $placement {expr {$group eq "CENTRE" ? "0" : $group}}]
+foreach {name side groups x_sign y_sign y_centre} [list \
+        A W $row_w 1 -1 $y_a \
+        B R $row_w 1 1 $y_b \
+        C R $row_wb -1 -1 [expr {-$y_b}] \
+        D W $row_wb -1 1 [expr {-$y_a}]] {
+    set fx $x_sign
+    set fy $y_sign
+    set oy $y_centre
+    draw_row $side $groups
+}
+set fx 1
+set fy 1
+set oy 0.0
 # STRAPS AND TAP RAILS
-set bit_last [expr {$row_y - $bit_track_first + 11 * $bit_pitch}]
-set rail_y [expr {$bit_last + 0.8}]
+# Each strap spans the tracks of its net in both of its rows
+proc row_y {side local_y} {
+    global y_a y_b
+    return [expr {$side eq "W" ? $y_a - $local_y : $y_b + $local_y}]
+}
+foreach side {W R} {
+    set strap_top([input_net $side]) [row_y $side $gate_y]
+    foreach group $bit_groups {
+        set strap_top([switch_net $side $group]) [row_y $side [bit_y $group]]
+    }
+}
+set rail_y [expr {[row_y W [bit_y 0]] + 0.8}]
 set rail_x1 [expr {[strap_x VSS] - 0.3}]
-set rail_x2 [expr {-$row_end + 0.3}]
+set rail_x2 [expr {$row_end + 0.3}]
+set strap_top(VSS) $rail_y
 
-# Gate straps: INW at the left, INR at the right
-vbar m2 $gate_strap_x [expr {-$row_y + $gate_track_far}] [expr {$row_y - $gate_track_near}] 0.30
-vbar m2 [expr {-$gate_strap_x}] [expr {-$row_y + $gate_track_near}] [expr {$row_y - $gate_track_far}] 0.30
-port_label INW m2 [expr {$gate_strap_x - 0.15}] -0.1 [expr {$gate_strap_x + 0.15}] 0.1
-port_label INR m2 [expr {-$gate_strap_x - 0.15}] -0.1 [expr {-$gate_strap_x + 0.15}] 0.1
-
-# Bit straps span both bit channels
-foreach group $bit_groups {
+foreach net [array names strap_top] {
+    if {$net ne "VDD"} {
+        set x [strap_x $net]
+        vbar m2 $x [expr {-$strap_top($net) - 0.16}] [expr {$strap_top($net) + 0.16}] 0.30
+    }
+}
+foreach net {INW INR} {
+    set x [strap_x $net]
+    port_label $net m2 [expr {$x - 0.15}] -0.1 [expr {$x + 0.15}] 0.1
+}
+foreach group {4 3 2 1 0} {
     foreach side {W R} {
         set net [switch_net $side $group]
         set x [strap_x $net]
-        vbar m2 $x [expr {-$bit_last - 0.16}] [expr {$bit_last + 0.16}] 0.30
+        port_label $net m2 [expr {$x - 0.15}] -0.1 [expr {$x + 0.15}] 0.1
     }
 }
 
@@ -359,17 +343,13 @@ tap_rail $rail_x1 $rail_x2 -$rail_y
 
 # The dummy W switches take their gate from the VSS strap, which also joins the two rails
 set x [strap_x VSS]
-vbar m2 $x -$rail_y $rail_y 0.30
 via1_at $x $rail_y
 via1_at $x -$rail_y
 port_label VSS m1 [expr {$rail_x1 + 0.3}] [expr {-$rail_y - 0.15}] [expr {$rail_x1 + 0.8}] [expr {-$rail_y + 0.15}]
-foreach group {4 3 2 1 0} {
-    foreach side {W R} {
-        set net [switch_net $side $group]
-        set x [strap_x $net]
-        port_label $net m2 [expr {$x - 0.15}] -0.1 [expr {$x + 0.15}] 0.1
-    }
-}
+
+# Drain and tail straps run up to the latch on metal 2, midway between a tail and a drain contact
+# where no row has a via
+set drain_strap_x [expr {4 * $half_pitch}]
 
 # LATCH
 # Above the array, W devices to the left and their R twins mirrored to the right. Every terminal
@@ -472,21 +452,18 @@ foreach x {-0.66 0.66} {
 hbar m1 -3.4 3.4 $y_phi_p 0.23
 hbar m1 -3.8 1.2 $y_outw_p 0.23
 hbar m1 -1.2 3.8 $y_outr_p 0.23
-hbar m1 -4.35 -2.6 $y_drainw_p 0.23
-hbar m1 2.6 4.35 $y_drainr_p 0.23
+hbar m1 [expr {-$drain_strap_x - 0.2}] -2.6 $y_drainw_p 0.23
+hbar m1 2.6 [expr {$drain_strap_x + 0.2}] $y_drainr_p 0.23
 hbar m1 -0.9 0.9 $y_phi_n 0.23
 hbar m1 -3.8 2.8 $y_outw_n 0.23
 hbar m1 -2.8 3.8 $y_outr_n 0.23
-hbar m1 -5.55 5.55 $y_tail 0.23
-hbar m1 -7.9 -2.45 $y_drainw 0.23
-hbar m1 2.45 7.9 $y_drainr 0.23
+hbar m1 -1.05 1.05 $y_tail 0.23
+hbar m1 [expr {-$drain_strap_x - 0.2}] -2.45 $y_drainw 0.23
+hbar m1 2.45 [expr {$drain_strap_x + 0.2}] $y_drainr 0.23
 
-# Jumpers between the upper and lower lines
-set strap_w [expr {0.005 * [grid [expr {[tail_x 11] - $half_pitch / 2}]]}]
-set strap_t [expr {0.005 * [grid [expr {[tail_x 10] + $half_pitch / 2}]]}]
-set strap_r [expr {0.005 * [grid [expr {[tail_x 9] + $half_pitch / 2}]]}]
-foreach {x y1 y2} [list 0 $y_phi_n $y_phi_p -3.6 $y_outw_n $y_outw_p 3.6 $y_outr_n $y_outr_p \
-                       $strap_w $y_drainw $y_drainw_p [expr {-$strap_w}] $y_drainr $y_drainr_p] {
+# Jumpers between the upper and lower lines. The drain straps from the array carry on as the
+# drain jumpers.
+foreach {x y1 y2} [list 0 $y_phi_n $y_phi_p -3.6 $y_outw_n $y_outw_p 3.6 $y_outr_n $y_outr_p] {
     via1_at $x $y1
     via1_at $x $y2
     vbar m2 $x $y1 $y2 0.30
@@ -505,29 +482,24 @@ for {set x -3.2} {$x < 3.25} {set x [expr {$x + 0.5}]} {
 set vdd_x [strap_x VDD]
 hbar m1 -3.4 [expr {$vdd_x + 0.3}] $y_vdd 0.30
 via1_at $vdd_x $y_vdd
-vbar m2 $vdd_x [expr {-$bit_last - 0.16}] $y_vdd 0.30
+vbar m2 $vdd_x [expr {-$strap_top(VDD)}] $y_vdd 0.30
 port_label VDD m1 -0.5 [expr {$y_vdd - 0.15}] 0.5 [expr {$y_vdd + 0.15}]
 
-# Drain and tail straps from the rows to the latch lines, on metal 3 over everything else
-# Each lands midway between a tail and a drain contact, clear of the rows' own vias
-foreach {x net} [list $strap_w drainw $strap_r drainw [expr {-$strap_w}] drainr [expr {-$strap_r}] drainr \
-                     $strap_t tail [expr {-$strap_t}] tail] {
-    switch $net {
-        drainw { set rows [list [expr {-$row_y + $drain_track}] [expr {$row_y + $drain_track}]] }
-        drainr { set rows [list [expr {-$row_y - $drain_track}] [expr {$row_y - $drain_track}]] }
-        tail { set rows [list -$row_y $row_y] }
-    }
-    set top [set y_$net]
-    foreach y $rows {
-        via2_at $x $y
-        if {$net eq "tail"} {
-            via1_at $x $y
-        }
-    }
-    via2_at $x $top
+# DRAIN AND TAIL STRAPS
+foreach {x side top} [list [expr {-$drain_strap_x}] W $y_drainw_p $drain_strap_x R $y_drainr_p] {
+    set y [row_y $side $drain_y]
+    via2_at $x $y
+    via2_at $x -$y
+    via1_at $x [expr {$side eq "W" ? $y_drainw : $y_drainr}]
     via1_at $x $top
-    vbar m3 $x [lindex $rows 0] $top 0.40
+    vbar m2 $x [expr {-$y}] $top 0.20
 }
+foreach side {W R} {
+    via1_at 0 [row_y $side 0]
+    via1_at 0 [expr {-[row_y $side 0]}]
+}
+via1_at 0 $y_tail
+vbar m2 0 [expr {-[row_y W 0]}] $y_tail 0.20
 
 port_label PHI m1 -0.5 [expr {$y_phi_p - 0.1}] 0.5 [expr {$y_phi_p + 0.1}]
 port_label OUTW m1 -1.0 [expr {$y_outw_p - 0.1}] -0.2 [expr {$y_outw_p + 0.1}]
