@@ -190,6 +190,56 @@ Narrow tracks cannot go much further, since both rows carry both drain tracks an
 end to end. The next drawing must drop the shorted switch on each main finger (24 devices and 12
 gates on each drain) and move the drain tracks to metal 3, with a target of about 12 fF a drain.
 
+The third drawing, now committed, has four rows of 25 halves. Rows of the W side and of the R side
+face each other across their gate channels, the main fingers have no switch, and each row's drain
+track runs on metal 3 above its contacts. It covers 1144 um2 and passes DRC and LVS, and the
+layout fault (one R unit's gate joined to the W gate across the channel) fails LVS. Summed over the
+capacitors of the extracted netlist, DRAINW and DRAINR carry 16.6 and 15.5 fF, INW and INR 19.5 fF
+each and TAIL 25.0 fF. The devices on each drain add 15.9 um2 of junction and 127 um of perimeter,
+against 6.2 um2 in the schematic's finger formula, and TAIL has 16.3 um2 against 11.8. The core
+bench gives regeneration times of 1.28, 2.39 and 0.88 ns at tt, ss_cold and ff_hot and 470 fJ an
+evaluation at tt (``signoff run`` of the core).
+
+We ran the channel benches through ``signoff sim`` with this core extracted (probe configuration
+with the core's layout key). With the guard of 9 codes the trim step of 7.3 to 7.6 mV gives about
+66 mV, so the probe took the guard to 8 codes, where the trim_lsb row holds 5.33 to 8 mV. The schematic's strongarm figures below are from
+``signoff sim`` of the current design at each corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Schematic, guard 9
+     - Third drawing extracted, guard 8
+   * - trim step, tt, ss_cold, ff_hot, mV
+     - 5.43, 5.14, 5.52
+     - 7.59, 7.47, 7.30
+   * - guard slope, tt, ss_cold, ff_hot, mV a code
+     - 2.87, 2.61, 2.79
+     - 4.45, 5.22, 4.15
+   * - neighbour move, tt, ss_cold, ff_hot, mV
+     - 1.13, 0.38, 1.63
+     - 1.13, 1.13, 1.63
+   * - threshold mean A and B, tt, ss_cold, ff_hot, mV
+     - 47.7 and 45.1, 43.9 and 40.6, 49.3 and 46.6 (CI of bad3701, 30 samples)
+     - 54 and 58, 52.5 and 55, 52.5 and 56 (4 samples)
+   * - threshold sigma A and B, tt, ss_cold, ff_hot, mV
+     - 4.86 and 6.40, 4.98 and 5.28, 4.50 and 5.73 (CI of bad3701, 30 samples)
+     - 4.9 and 9.9, 4.4 and 9.3, 7.2 and 8.5 (4 samples)
+   * - channel power at tt, uW
+     - 77.6 (CI of bad3701)
+     - 88.6
+   * - steady run at tt, CPU s
+     - 5.7
+     - 8.0
+
+The extracted core calibrated and stayed quiet at tt (channel bench, 37.8 cycles), but power misses
+80 uW, the guard slope grows with the step as before, and a steady run costs 40% more CPU at the
+same number of time points, so 90 threshold samples would take about 7,700 s alone. Most of the
+extra energy is junction and wiring on the drains and the tail, so the next drawing must cut the
+drain diffusion itself, first the 0.75 um run from each main finger's gate to its shared contact.
+The channel benches therefore still simulate the schematic core with its guard of 9 codes.
+
 Leakage of the bit buffers
 --------------------------
 
@@ -335,8 +385,10 @@ Front end and bias
 Crossings
 ---------
 
-``make crossings`` ran the channel and strongarm benches once at five corners past the sign-off set
-(schematic, ``signoff sim`` with ``benches/crossings.toml``, on a loaded machine).
+``make crossings`` runs the channel and strongarm benches once at five corners past the sign-off
+set (schematic, ``signoff sim`` with ``benches/crossings.toml``). The figures below are from runs of
+the current design, with the long-channel bit buffers and the trim staircase that ends once both
+latches trip, two or three corners at a time.
 
 .. list-table::
    :header-rows: 1
@@ -349,45 +401,47 @@ Crossings
      - neighbour move, mV
    * - ff, 1.62 V, 105 C, R and C low
      - 1
-     - 65.9
-     - 5.14
-     - 2.69
-     - 1.38
+     - 64.4
+     - 5.02
+     - 2.60
+     - 1.13
    * - ss, 1.98 V, -40 C, R and C high
      - 1
-     - 92.6
-     - 5.47
-     - 2.10
+     - 92.7
+     - 5.29
+     - 2.53
      - 0.13
    * - sf, 1.8 V, 27 C
      - 1
-     - 77.9
-     - timed out
-     - timed out
-     - timed out
+     - 78.0
+     - 7.10
+     - 3.68
+     - 2.13
    * - fs, 1.8 V, 27 C
      - 1
      - 76.9
-     - 3.77
-     - 1.90
-     - 1.38
+     - 3.66
+     - 1.80
+     - 1.13
    * - ss, 1.62 V, -40 C, R and C low
      - 1
      - 64.4
-     - timed out
-     - timed out
-     - timed out
+     - 5.02
+     - 1.93
+     - 0.38
 
-The channel calibrates, stays quiet and catches the strike at every crossing. Two results miss:
+The channel calibrates, stays quiet and catches the strike at every crossing, in 37.8 cycles (38.8
+at ss with 1.98 V). These results miss:
 
-- At fs the trim step is 3.77 mV against 4.71, so the guard of 9 codes gives only 31 to 41 mV and
-  the threshold would fall below 40 mV. Its cause is not analysed yet, and it is listed in
-  ``signoff/pending`` (``crossings_fs``).
-- The strongarm bench at sf and at ss with R and C low passed the 20-minute limit of one run
-  while eight other simulations shared the cores. At sf the trip table it printed has steps of 8.8
-  to 9.1 mV at codes 14 to 17, so the step over the guard is likely above 7.06 mV there
-  (``crossings_sf``). Both runs are to be repeated on a quiet machine.
-- Power passes 80 uW at ss with 1.98 V (92.6 uW). The power limit is stated at tt only.
+- At fs the trim step is 3.66 mV against 4.71, so the guard of 9 codes gives about 31 mV and the
+  threshold falls below 40 mV (``crossings_fs``).
+- At sf the step is 7.10 mV against 7.06, so the guard gives about 60.4 mV, and the neighbour move
+  is 2.13 mV against 2 (``crossings_sf``).
+- The step thus moves by a factor of two between the two skewed corners, with the same supply and
+  temperature. Its cause is not analysed yet.
+- The guard slope misses at every corner but fs and ss with R and C low, as at the sign-off
+  corners (``guard_slope``).
+- Power passes 80 uW at ss with 1.98 V (92.7 uW). The power limit is stated at tt only.
 
 CPU time per bench
 ------------------

@@ -80,10 +80,10 @@ it. Where no bench covers a finding yet, the table says so and the open item is 
      - Minimum detected current and threshold rows are required on extracted latches, but the
        benches simulate schematics.
      - rows judged on the wrong netlist
-     - The core is drawn and passes DRC and LVS alone (``signoff/strongarm_core.toml``). One run of
-       the channel and strongarm benches with it extracted missed power and the trim step, since its
-       drain wiring is about 28 fF against a 5 fF estimate, so the channel benches still simulate
-       the schematic core.
+     - The core is drawn and passes DRC and LVS alone (``signoff/strongarm_core.toml``). Runs of
+       the channel, strongarm and threshold benches with its third drawing extracted and a guard of
+       8 codes held the threshold means but missed power (88.6 uW at tt), so the channel benches
+       still simulate the schematic core.
      - pending (``extracted_rows``)
    * - R2-3
      - A fixed extra width on the well side puts the balance at code 15.5 or above, so calibration
@@ -232,6 +232,7 @@ it. Where no bench covers a finding yet, the table says so and the open item is 
        schematic's estimates of 5 fF, which raised channel power from 77.6 to 90 uW and the trim step
        from 5.4 to 7.9 mV at tt.
      - breaks power and trim_lsb once the channel simulates the drawn core
-     - Narrower tracks took the drains to 28 fF. Dropping the main fingers' shorted switches and
-       moving the drain tracks to metal 3 is the next drawing.
+     - Narrower tracks took the drains to 28 fF. The third drawing drops the main fingers'
+       shorted switches and runs the drain tracks on metal 3 (16 fF a drain), but each drain's
+       junction is 15.9 um2 against 6.2 in the schematic, and power stays at 88.6 uW at tt.
      - pending (``extracted_rows``); core bench energy per evaluation
