@@ -93,11 +93,21 @@ set drain_gap 0.35
 set half_pitch [expr {$tail_gap / 2 + $unit_l + $leg_gap + $switch_l + $drain_gap / 2}]
 set halves 25
 
+# A main finger has its drain contact right beside its unit gate. The switch that shares that
+# contact stays as far from the unit gate as in a switched finger, for the LVTN spacing.
+set main_reach 0.16
+set switch_reach [expr {$leg_gap - $main_reach}]
+
+# The end dummies stand on their own diffusion beyond a break, so none of their junctions lands on
+# a drain or on TAIL
+set end_overhang 0.125
+set end_break 0.27
+set dummy_offset [expr {2 * $end_overhang + $end_break}]
+
 # Offsets along a half from its tail contact
 set at_unit [expr {$tail_gap / 2 + $unit_l / 2}]
 set at_leg [expr {$tail_gap / 2 + $unit_l + $leg_gap / 2}]
 set at_switch [expr {$tail_gap / 2 + $unit_l + $leg_gap + $switch_l / 2}]
-set at_drain $half_pitch
 
 # Local heights. The gate channels of two rows face each other across gate_gap.
 set gate_y 0.85
@@ -111,12 +121,6 @@ set bit_pitch 0.4
 set y_b [expr {$bit_pitch / 2 - $bit_track_first + 5 * $bit_pitch}]
 set y_a [expr {$y_b + 2 * $gate_y + $gate_gap}]
 
-# Contact i of a row, from the left of its local frame. Even contacts go to TAIL, odd ones to the drain.
-proc contact_x {index} {
-    global half_pitch halves
-    return [expr {($index - $halves / 2.0) * $half_pitch}]
-}
-
 # PLACEMENT
 # Half i runs between contacts i and i + 1. The table is nearly symmetric about the centre half,
 # and rows C and D are rows B and A turned about the array centre, so every group of two or more
@@ -126,6 +130,32 @@ set placement {4 MAIN 3 4 MAIN 2 4 FIX MAIN 4 3 1 CENTRE FIX 3 4 MAIN FIX 4 2 MA
 
 proc other {side} {
     return [expr {$side eq "W" ? "R" : "W"}]
+}
+
+# CONTACT POSITIONS
+# Main halves are short, so the positions are summed along the row, which is then shifted to put
+# the centre half on the array centre.
+proc half_length {index} {
+    global placement halves at_switch switch_l drain_gap tail_gap unit_l main_reach switch_reach
+    if {[lindex $placement $index] eq "MAIN"} {
+        return [expr {$tail_gap / 2 + $unit_l + $main_reach}]
+    }
+    set partner [expr {$index % 2 == 0 ? $index + 1 : $index - 1}]
+    set reach [expr {$partner < $halves && [lindex $placement $partner] eq "MAIN" ? $switch_reach : $drain_gap / 2}]
+    return [expr {$at_switch + $switch_l / 2 + $reach}]
+}
+
+set contacts {0.0}
+for {set i 0} {$i < $halves} {incr i} {
+    lappend contacts [expr {[lindex $contacts end] + [half_length $i]}]
+}
+set centre [expr {$halves / 2}]
+set shift [expr {([lindex $contacts $centre] + [lindex $contacts [expr {$centre + 1}]]) / 2}]
+set contacts [lmap x $contacts {expr {$x - $shift}}]
+
+# Contact i of a row, from the left of its local frame. Even contacts go to TAIL, odd ones to the drain.
+proc contact_x {index} {
+    return [lindex $::contacts $index]
 }
 
 # NETS
@@ -148,7 +178,7 @@ proc bit_y {group} {
 }
 
 # Straps beyond the row ends: W nets on the left, R nets on the right, inputs nearest the rows
-set row_end [expr {[contact_x $halves] + $half_pitch + 0.145}]
+set row_end [expr {max(-[contact_x 0], [contact_x $halves]) + $dummy_offset + $half_pitch + $end_overhang}]
 set gate_strap_x [expr {$row_end + 0.65}]
 set bit_strap_x [expr {$gate_strap_x + 0.7}]
 set strap_pitch 0.5
@@ -167,30 +197,31 @@ proc strap_x {net} {
 }
 
 # ONE HALF
-# Along dir from its tail contact: unit gate, leg, switch gate, drain contact. A main finger has
-# no switch, so its leg runs straight to the drain contact. An end dummy ties all of its contacts
-# and gates together, so LVS drops both of its devices. The row holds an odd number of halves, so
-# the dummy at its right end sits on a drain contact and belongs to that drain. Diffusion is
-# painted for every half before any contact.
-proc draw_half {pass x_tail dir side group} {
-    global unit_l unit_w switch_l switch_w at_unit at_leg at_switch at_drain
+# From its tail contact towards its drain contact: unit gate, leg, switch gate. A main finger has
+# no switch and ends on its drain contact right after the unit gate. An end dummy ties all of its
+# contacts and gates to a substrate tap of its own, so LVS drops both of its devices and their
+# junctions stay off the drains and TAIL. Diffusion is painted for every half before any contact.
+proc draw_half {pass x_tail xd side group} {
+    global unit_l unit_w switch_l switch_w at_unit at_leg at_switch main_reach end_overhang
     global gate_y drain_y tie_y tracks track_y
+    set dir [expr {$xd > $x_tail ? 1 : -1}]
     set xu [expr {$x_tail + $dir * $at_unit}]
     set xl [expr {$x_tail + $dir * $at_leg}]
     set xs [expr {$x_tail + $dir * $at_switch}]
-    set xd [expr {$x_tail + $dir * $at_drain}]
     set uw [expr {$unit_w / 2}]
     set sw [expr {$switch_w / 2}]
 
     if {$pass eq "diffusion"} {
         # Narrower under the unit than under the switch. The step sits near the unit, since the
         # switch needs 0.25 um of its full width beyond its gate.
-        set step [expr {$xu + $dir * ($unit_l / 2 + 0.16)}]
+        set step [expr {$xu + $dir * ($unit_l / 2 + $main_reach)}]
         rect ndiff $x_tail -$uw $step $uw
-        rect ndiff $step -$sw $xd $sw
+        if {$group ne "MAIN"} {
+            rect ndiff $step -$sw $xd $sw
+        }
         if {$group eq "END"} {
-            rect ndiff $xd -$sw [expr {$xd + $dir * 0.145}] $sw
-            rect ndiff $x_tail -$uw [expr {$x_tail - $dir * 0.145}] $uw
+            rect ndiff $xd -$sw [expr {$xd + $dir * $end_overhang}] $sw
+            rect ndiff $x_tail -$uw [expr {$x_tail - $dir * $end_overhang}] $uw
         }
         return
     }
@@ -208,6 +239,12 @@ proc draw_half {pass x_tail dir side group} {
         poly_contact $xu $end_y y
         rect li [expr {$xl - $dir * 0.085}] [expr {-$tie_y - 0.085}] [expr {$xd + $dir * 0.085}] 0.165
         rect li [expr {$x_tail - $dir * 0.085}] -0.165 [expr {$xl + $dir * 0.085}] [expr {$end_y + 0.085}]
+
+        # Tap below the unit gate
+        set tap_y [expr {-$tie_y - 0.25}]
+        rect psd [expr {$xu - 0.225}] [expr {$tap_y - 0.225}] [expr {$xu + 0.225}] [expr {$tap_y + 0.225}]
+        square psc $xu $tap_y 0.17
+        vbar li $xu [expr {$tap_y - 0.165}] -0.165 0.17
         return
     }
 
@@ -240,30 +277,36 @@ proc draw_half {pass x_tail dir side group} {
 # ONE ROW
 # Tracks run from their strap to the last contact on them
 proc draw_row {side groups} {
-    global halves fx tracks track_y drain_y
+    global halves fx tracks track_y drain_y half_pitch dummy_offset end_overhang unit_w switch_w
     array unset tracks
     array unset track_y
 
+    set first [contact_x 0]
+    set last [contact_x $halves]
     foreach pass {diffusion wiring} {
-        draw_half $pass [contact_x 0] -1 $side END
-        draw_half $pass [contact_x [expr {$halves + 1}]] -1 $side END
+        draw_half $pass [expr {$first - $dummy_offset}] [expr {$first - $dummy_offset - $half_pitch}] $side END
+        draw_half $pass [expr {$last + $dummy_offset + $half_pitch}] [expr {$last + $dummy_offset}] $side END
         for {set i 0} {$i < $halves} {incr i} {
             set group [lindex $groups $i]
+            set left [contact_x $i]
+            set right [contact_x [expr {$i + 1}]]
             if {$i % 2 == 0} {
-                draw_half $pass [contact_x $i] 1 $side $group
+                draw_half $pass $left $right $side $group
             } else {
-                draw_half $pass [contact_x [expr {$i + 1}]] -1 $side $group
+                draw_half $pass $right $left $side $group
             }
         }
     }
+    rect ndiff [expr {$first - $end_overhang}] [expr {-$unit_w / 2}] $first [expr {$unit_w / 2}]
+    rect ndiff $last [expr {-$switch_w / 2}] [expr {$last + $end_overhang}] [expr {$switch_w / 2}]
 
     # Tail contacts on a metal 1 line along the diffusion
     for {set i 0} {$i <= $halves} {incr i 2} {
         set x [contact_x $i]
         diff_contact ndc $x 0 0.17
-        square mcon $x 0 0.17
+        mcon_at $x 0
     }
-    hbar m1 [expr {[contact_x 0] - 0.2}] [expr {[contact_x [expr {$halves - 1}]] + 0.2}] 0 0.23
+    hbar m1 [expr {[contact_x 0] - 0.2}] [expr {[contact_x [expr {$halves - 1}]] + 0.2}] 0 0.14
     hbar m3 [contact_x 1] [contact_x $halves] $drain_y 0.34
 
     foreach net [array names tracks] {
@@ -347,9 +390,35 @@ via1_at $x $rail_y
 via1_at $x -$rail_y
 port_label VSS m1 [expr {$rail_x1 + 0.3}] [expr {-$rail_y - 0.15}] [expr {$rail_x1 + 0.8}] [expr {-$rail_y + 0.15}]
 
-# Drain and tail straps run up to the latch on metal 2, midway between a tail and a drain contact
-# where no row has a via
-set drain_strap_x [expr {4 * $half_pitch}]
+# Drain and tail straps run up to the latch on metal 2. The tail strap runs on the array centre.
+# A drain strap takes the first place beyond the latch's output jumpers where it crosses every
+# row, in either orientation, over a leg, clear of the drain vias and of the gates.
+proc over_legs {x} {
+    global halves placement at_unit at_switch unit_l switch_l
+    foreach position [list $x [expr {-$x}]] {
+        for {set i 0} {$i < $halves} {incr i} {
+            if {abs($position - [contact_x $i]) < 0.52 && $i % 2 == 1} {
+                return 0
+            }
+            set tail [contact_x [expr {$i % 2 == 0 ? $i : $i + 1}]]
+            set dir [expr {$i % 2 == 0 ? 1 : -1}]
+            if {abs($position - $tail - $dir * $at_unit) < $unit_l / 2 + 0.1} {
+                return 0
+            }
+            if {[lindex $placement $i] ne "MAIN" && abs($position - $tail - $dir * $at_switch) < $switch_l / 2 + 0.1} {
+                return 0
+            }
+        }
+        if {abs($position - [contact_x $halves]) < 0.52} {
+            return 0
+        }
+    }
+    return 1
+}
+set drain_strap_x 4.0
+while {![over_legs $drain_strap_x]} {
+    set drain_strap_x [expr {$drain_strap_x + 0.01}]
+}
 
 # LATCH
 # Above the array, W devices to the left and their R twins mirrored to the right. Every terminal
