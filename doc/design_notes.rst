@@ -264,6 +264,67 @@ threshold mismatch in the kit) and the current sources (9 by 1 um) made it. The 
 3.75 by 6 um and the current sources 27 by 3 um with the bias mirror scaled alike, which gave
 3.4 mV over the same ten seeds at the same follower output level (probe).
 
+Latch B's threshold spread
+--------------------------
+
+Over the 30 locked samples latch B's trimmed threshold spreads more than latch A's (6.40 against
+4.86 mV at tt). Both latches are the same cells, so we looked for what B shares or sees
+differently: its phase from the other side of the phase generator, A's kick on INW and INR, A's
+code, the followers and the search's reads. The kit draws mismatch in netlist order, so a probe
+swapped the instance lines of ``Xsa`` and ``Xsb`` in ``spice/channel.spice``. Each latch then gets
+the other's devices and every other block keeps its own (checked on the main devices' ``delvto``).
+We ran the threshold bench's measurements on samples 1 to 16 at tt both ways, with latch B's
+threshold at code 20 read as well (probe).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mismatch draws
+     - Latch
+     - Threshold mean, mV
+     - Threshold sigma, mV
+     - Sigma at code 20, mV
+   * - of XSA
+     - A
+     - 48.1
+     - 3.69
+     - 7.35
+   * - of XSA
+     - B
+     - 48.3
+     - 4.49
+     - 7.39
+   * - of XSB
+     - B
+     - 44.6
+     - 5.35
+     - 6.95
+   * - of XSB
+     - A
+     - 44.3
+     - 5.21
+     - 7.19
+
+- The spread and the lower mean follow the draws, not the latch's place. Moving the same devices
+  to the other place changed a sample's threshold by 0.25 mV on average, with a sigma of 1.74 mV
+  over 32 pairs. Most of that is the 2 mV bisection, and one sample read 2 mV apart in two runs of
+  the same netlist and seed.
+- Before trim both sets of draws spread alike, so the extra spread comes from the trim. Over the 64
+  trimmed thresholds of the probe the threshold rises 2.0 mV a code of trip code, and 4.1 mV is
+  left after that slope, which is about the guard's unit mismatch.
+- Under mismatch the phases deck gave pulses of 4.06 and 4.04 ns with sigmas of 0.037 and 0.040 ns
+  (PHIA, PHIB) and a skew of 0.008 ns with a sigma of 0.015 ns over samples 1 to 8 (probe).
+- In latch B's place the search's trip code disagreed with the steady decision at rest, at the trip
+  code or one above, in 4 of 16 samples, against none in A's place. The draws of sample 8 in XSB
+  disagreed in both places. Only one of the four moved a final threshold, by one step. This stays
+  open under ``sampling_instants``.
+
+Latch B's larger sigma is therefore a property of the locked draws. A sigma over 30 samples has a
+relative standard error of about 13%, and two latches with the same spread give a ratio of 6.40 to
+4.86 or more about one time in fourteen. A latch with a true sigma of 5.5 mV misses the 6 mV row
+in about one run in five, so the row must be met by a smaller spread in both latches, through the
+guard slope and the unit area, not by a change to latch B.
+
 Step against bend
 -----------------
 
@@ -361,7 +422,7 @@ Calibration length
 
 The plan's 40 cycles leave out the settle count after EN and the register before CAL_DONE. The
 calibrator's longest case, both latches tripping only at code 0, takes about 50 cycles in its Icarus
-test, against 64. The channel at tt calibrates in 36.8 cycles.
+test, against 64. The channel at tt calibrates in 37.8 cycles.
 
 Co-simulation
 -------------

@@ -156,8 +156,8 @@ class ChannelBench:
     def staircase(self, start=31, reads=None):
         """Both codes step down from start as the calibrator steps them; returns the calibrator's result.
 
-        The first two reads after the operating point are discarded, as the calibrator does, and both
-        are taken at the start code.
+        The first two reads after the operating point are discarded, since they are not steady yet,
+        and both are taken at the start code.
         """
         reads = start + 1 if reads is None else reads
         # latch A decides at rising edges, so its code changes at the falling edge before
