@@ -190,7 +190,7 @@ Narrow tracks cannot go much further, since both rows carry both drain tracks an
 end to end. The next drawing must drop the shorted switch on each main finger (24 devices and 12
 gates on each drain) and move the drain tracks to metal 3, with a target of about 12 fF a drain.
 
-The third drawing, now committed, has four rows of 25 halves. Rows of the W side and of the R side
+The third drawing has four rows of 25 halves. Rows of the W side and of the R side
 face each other across their gate channels, the main fingers have no switch, and each row's drain
 track runs on metal 3 above its contacts. It covers 1144 um2 and passes DRC and LVS, and the
 layout fault (one R unit's gate joined to the W gate across the channel) fails LVS. Summed over the
@@ -238,7 +238,97 @@ The extracted core calibrated and stayed quiet at tt (channel bench, 37.8 cycles
 same number of time points, so 90 threshold samples would take about 7,700 s alone. Most of the
 extra energy is junction and wiring on the drains and the tail, so the next drawing must cut the
 drain diffusion itself, first the 0.75 um run from each main finger's gate to its shared contact.
-The channel benches therefore still simulate the schematic core with its guard of 9 codes.
+The channel benches kept the schematic core with its guard of 9 codes.
+
+The fourth drawing, now committed, keeps the third's rows and cuts the diffusion on the drains and
+the tail.
+
+- Magic gives a device whose source and drain are on one net the whole net's junction area on
+  top of the share that every device already carries. The end dummies sat on the row's end
+  contacts, so each drain was counted with 8.0 um2 and 64 um more and TAIL with 8.5 um2 and 95 um
+  more. Each end dummy now stands on its own diffusion beyond a 0.27 um break, tied to a tap of
+  its own, and LVS still drops it.
+- A main finger's drain contact now sits beside its unit gate, so the 0.75 um run to the shared
+  contact is gone. The switch that shares that contact stays 0.42 um from the unit gate, since
+  0.41 um fails the LVTN spacing rule.
+- The tail line on metal 1 is 0.14 um wide with pads at the contacts only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Third drawing
+     - Fourth drawing
+   * - DRAINW, DRAINR junction, um2 and um
+     - 15.9 and 127 each
+     - 4.9 and 48 each
+   * - TAIL junction, um2 and um
+     - 16.3 and 181
+     - 7.2 and 81
+   * - DRAINW, DRAINR and TAIL wiring, fF
+     - 16.6, 15.5 and 25.0
+     - 14.9, 13.9 and 20.9
+   * - core energy an evaluation, tt, ss_cold, ff_hot, fJ
+     - 470, 364, 574
+     - 363, 275, 460
+   * - regeneration, tt, ss_cold, ff_hot, ns
+     - 1.28, 2.39, 0.88
+     - 1.14, 2.04, 0.80
+   * - area, um2
+     - 1144
+     - 1088
+   * - channel power at tt, extracted core, uW
+     - 88.6
+     - 79.3
+   * - trim step and guard slope at tt, extracted core, guard 8
+     - 7.59 mV and 4.45 mV a code
+     - 6.25 mV and 3.23 mV a code
+
+Most of the energy left above the schematic's is the edge capacitance of the row-long drain and
+tail lines, about 75 fJ at tt in a probe that removed the wiring capacitors from the extracted
+netlist. Moving the tail line to the gate side or over the drain contacts made TAIL worse.
+
+With the fourth drawing extracted and a guard of 8 codes, the threshold bench ran the locked 30
+samples at each corner (probe configuration with the core's layout key, ``signoff sim``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Mean A and B, mV
+     - Sigma A and B, mV
+     - Sigma before trim, mV
+     - Samples that failed
+   * - tt
+     - 47.1 and 46.7
+     - 4.86 and 4.94
+     - 6.25
+     - none
+   * - ss_cold
+     - not measured
+     - not measured
+     - not measured
+     - 2 of 30
+   * - ff_hot
+     - not measured
+     - not measured
+     - not measured
+     - 3 of 30
+
+Every row is met at tt, latch B's sigma too. At ss_cold and ff_hot some samples stopped their
+bisection because a latch tripped at a lower well level and not at a higher one (sample 1 at
+ss_cold, latch A, 41 and 47 mV). Reading nine decisions at fixed levels in that sample showed a
+latch that alternates. Latch A tripped at every other decision at 43 and 45 mV, settled quiet at
+47 mV and tripped at every decision from 49 mV. INW minus INR before each decision stayed within
+0.2 mV from one decision to the next at each level, and both outputs reset fully and split within
+2 ns, so the memory is inside the latch and its cause is not found yet. The same sample with the
+schematic core went from quiet to tripped between 37 and 38 mV with no alternation.
+
+Each steady run costs 27% more CPU with the extracted core (4.9 against 3.9 s at tt, the same
+number of time points), which is the cost of the devices. Dropping every capacitor under 0.1 fF
+saved only 4%. The 30 samples took 84 s a sample at tt against the plan's 60, on a loaded machine.
+The channel benches therefore still simulate the schematic core with its guard of 9 codes, and
+``extracted_rows`` stays in ``signoff/pending``.
 
 Leakage of the bit buffers
 --------------------------
