@@ -321,8 +321,11 @@ ss_cold, latch A, 41 and 47 mV). Reading nine decisions at fixed levels in that 
 latch that alternates. Latch A tripped at every other decision at 43 and 45 mV, settled quiet at
 47 mV and tripped at every decision from 49 mV. INW minus INR before each decision stayed within
 0.2 mV from one decision to the next at each level, and both outputs reset fully and split within
-2 ns, so the memory is inside the latch and its cause is not found yet. The same sample with the
-schematic core went from quiet to tripped between 37 and 38 mV with no alternation.
+2 ns, so the memory is inside the latch and its cause is not found yet. The leg nodes between
+units and switches precharge through the switches only to about VDD less a threshold (0.6 to 0.95 V
+at ss_cold), and their levels before a decision differ by up to 1 mV between decisions that follow a
+trip and a quiet one, so they are the first suspect. The same sample with the schematic core went
+from quiet to tripped between 37 and 38 mV with no alternation.
 
 Each steady run costs 27% more CPU with the extracted core (4.9 against 3.9 s at tt, the same
 number of time points), which is the cost of the devices. Dropping every capacitor under 0.1 fF
