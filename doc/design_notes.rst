@@ -646,6 +646,11 @@ time of a run by up to a fifth against a quiet machine.
      -
 
 The clean-clone ``.ci/run`` of commit bad3701 used 17,668 CPU seconds in 50 minutes on 8 cores,
-with other simulations on the machine for its first 25 minutes. That is over the budget of 12,000 s
-(pending ``cpu_budget``), and the threshold bench, at 90 samples, is most of it. The strongarm bench is
-over its budget, since it bisects the trip point at all 32 codes with steady decisions.
+with other simulations on the machine for its first 25 minutes. The clean-clone run of commit
+c18bc9e, with the trim staircase that ends once both latches trip and a quiet machine but for one
+single-thread probe during its first minutes, used 9,995 CPU seconds (user and system, from
+``/usr/bin/time`` around ``.ci/run``) in 27.6 minutes on 8 cores. That is within the budget of
+12,000 s and about 83 minutes on a machine of 2 cores. The threshold bench, at 90 samples, is still
+most of it, and the strongarm bench is over its own budget, since it bisects the trip point at all
+32 codes with steady decisions. With the extracted core every transient costs about 27% more, which
+would take the whole run to about 12,000 s or more.

@@ -234,5 +234,16 @@ it. Where no bench covers a finding yet, the table says so and the open item is 
      - breaks power and trim_lsb once the channel simulates the drawn core
      - Narrower tracks took the drains to 28 fF. The third drawing drops the main fingers'
        shorted switches and runs the drain tracks on metal 3 (16 fF a drain), but each drain's
-       junction is 15.9 um2 against 6.2 in the schematic, and power stays at 88.6 uW at tt.
-     - pending (``extracted_rows``); core bench energy per evaluation
+       junction is 15.9 um2 against 6.2 in the schematic, and power stays at 88.6 uW at tt. The
+       fourth drawing takes the end dummies off the drains and the tail and puts each main finger's
+       drain contact beside its gate (4.9 um2 a drain), and power with it extracted is 79.3 uW.
+     - core bench energy per evaluation, channel bench probe with the extracted core
+   * - R3-6
+     - With the fourth drawing extracted, a latch at a steady well level near its threshold
+       alternates its decision from one cycle to the next (sample 1 at ss_cold, latch A, 43 and
+       45 mV), and quiet and tripped levels interleave, so the threshold bisection stops in 2 of 30
+       samples at ss_cold and 3 at ff_hot.
+     - threshold rows not measurable on the extracted core; possible decision memory in the product
+     - None yet. Inputs and outputs reset alike before each decision, and the units' leg nodes,
+       which precharge through their switches to about VDD less a threshold, are the first suspect.
+     - pending (``extracted_rows``); threshold bench probe with the extracted core

@@ -31,7 +31,7 @@ calibration engine in SystemVerilog sets at start-up with a guard of 9 codes.
 ## Results
 
 Channel figures are from the schematic netlists, taken from the `signoff run` inside `.ci/run` on a
-clean clone of commit bad3701, at tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C,
+clean clone of commit c18bc9e, at tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C,
 high R and C) and ff_hot (1.98 V, 105 C, low R and C). Threshold rows use 30 fixed-seed mismatch
 samples a corner, with mean and sigma given for each latch. The noise figure is an estimate from
 .noise. Every decision figure reads steady operation, the fourth decision after the operating point
@@ -43,30 +43,31 @@ or later.
 | calibration cycles | at most 64 | 37.8 | 37.8 | 37.8 | met |
 | alarms over 100 idle cycles | 0 | 0 | 0 | 0 | met |
 | alarms after an EN low-high cycle (project row) | 0 | 0 | 0 | 0 | met |
-| power, uW | at most 80 at tt | 77.6 | 65.7 | 96.1 | met |
-| minimum detected current, 10 ns, worst phase, uA | at most 40 | 21.0 | 19.4 | 21.6 | met |
+| power, uW | at most 80 at tt | 77.7 | | | met |
+| minimum detected current, 10 ns, worst phase, uA | at most 40 | 21.0 | 19.8 | 21.6 | met |
 | alarm latency at 40 uA, cycles | at most 2 | 0.71 | 0.75 | 0.69 | met |
-| threshold mean, latch A and B, mV | 40 to 60 | 47.7, 45.1 | 43.9, 40.6 | 49.3, 46.6 | met |
-| threshold sigma, latch A, mV | at most 6 | 4.86 | 4.98 | 4.50 | met |
-| threshold sigma, latch B, mV (project row) | at most 6 | 6.40 | 5.28 | 5.73 | missed at tt, pending |
-| threshold sigma, stretch, mV | at most 3 | 4.86 | 4.98 | 4.50 | stretch, missed |
-| sigma before trim, latch A at code 20, mV | reported | 7.79 | 9.07 | 7.43 | reported |
+| threshold mean, latch A and B, mV | 40 to 60 | 47.3, 44.3 | 43.5, 40.5 | 49.3, 46.3 | met |
+| threshold sigma, latch A, mV | at most 6 | 4.56 | 5.17 | 4.65 | met |
+| threshold sigma, latch B, mV (project row) | at most 6 | 5.65 | 6.19 | 5.51 | missed at ss_cold, pending |
+| threshold sigma, stretch, mV | at most 3 | 4.56 | 5.17 | 4.65 | stretch, missed |
+| sigma before trim, latch A at code 20, mV | reported | 7.58 | 8.91 | 7.08 | reported |
 | trip codes of the search (project rows) | 1 to 23 | 8 to 14 | 7 to 15 | 8 to 14 | met |
-| guard over well-referred noise (estimate from .noise) | at least 10 | 107 | 118 | 98 | met |
-| leakage at ff_hot, nA | at most 200 | | | 1945 | missed, pending |
-| trim step over the guard, mV (project row) | 4.71 to 7.06 | 5.43 | 5.14 | 5.70 | met |
-| guard slope, mV a code (project row) | at most 2 | 3.05 | 1.85 | 3.20 | missed at tt and ff_hot, pending |
-| trip point moved by the other latch's code, mV (project row) | at most 2 | 0.38 | 1.13 | 1.63 | met |
+| guard over well-referred noise (estimate from .noise) | at least 10 | 107 | 118 | 97 | met |
+| leakage at ff_hot, nA | at most 200 | | | 3.67 | met |
+| trim step over the guard, mV (project row) | 4.71 to 7.06 | 5.43 | 5.14 | 5.52 | met |
+| guard slope, mV a code (project row) | at most 2 | 2.87 | 2.61 | 2.79 | missed, pending |
+| trip point moved by the other latch's code, mV (project row) | at most 2 | 1.13 | 0.38 | 1.63 | met |
 | phase skew, ns (project row) | -0.5 to 0.5 | 0.001 | -0.020 | 0.010 | met |
-| minimum detected charge, 100 ps pulse, pC | at most 0.3 (stretch) | 0.225 | 0.206 | 0.234 | stretch, met |
+| minimum detected charge, 100 ps pulse, pC | at most 0.3 (stretch) | 0.225 | 0.225 | 0.234 | stretch, met |
 
 The strongarm core is drawn (`layout/strongarm_core.tcl`) and signed off alone in
-`signoff/strongarm_core.toml` with DRC and LVS clean. Its own row, the regeneration time from PHI to a
-0.9 V output split on the extracted core, is 1.40, 2.66 and 0.94 ns at tt, ss_cold and ff_hot (at most 3.5, same CI run).
-The channel benches do not use the extracted core yet, since its drain wiring raised power and the
-trim step past their limits (design notes, pending `extracted_rows`). The leakage row was met at
-3.6 nA before the bit buffers were strengthened, and a cut with long-channel PMOS buffers leaked
-3.7 nA in a probe (design notes).
+`signoff/strongarm_core.toml` with DRC and LVS clean and its layout fault caught by LVS. Its own row,
+the regeneration time from PHI to a 0.9 V output split on the extracted core, is 1.14, 2.04 and
+0.80 ns at tt, ss_cold and ff_hot (at most 3.5, same CI run). The channel benches do not use the
+extracted core yet. In probe runs with it extracted and a guard of 8 codes, power at tt was 79.3 uW
+and every threshold row was met at tt over 30 samples, but some samples at ss_cold and ff_hot
+stopped on a latch that alternates its decision at a steady well level, and each transient costs
+27% more CPU (design notes, pending `extracted_rows`).
 
 ![Strongarm core layout](doc/strongarm_core_layout.png)
 
@@ -84,11 +85,10 @@ On a fresh machine with the tools below, from the project's root:
 
 `.ci/run` builds everything from source, runs `make test`, runs `signoff run` on each configuration in
 `signoff/`, and prints `signoff/pending`, the list of rows and parts that are not met or not built yet.
-The clean-clone run of commit bad3701 took 50 minutes on 8 cores and 17,668 CPU seconds (user and
-system), over the plan's budget of 12,000; other simulations shared the machine for its first 25
-minutes, which raises each run's CPU time. Its `signoff run` of `signoff/doowell.toml` ended SIGNOFF
-FAIL on the leakage row alone, which has stood in `signoff/pending` since, so the same figures now
-give SIGNOFF OPEN, and `signoff/strongarm_core.toml` ended SIGNOFF PASS.
+The clean-clone run of commit c18bc9e took 27.6 minutes on 8 cores and 9,995 CPU seconds (user and
+system), within the plan's budget of 12,000. Its `signoff run` of `signoff/doowell.toml` ended
+SIGNOFF OPEN, with every missed row standing in `signoff/pending`, and `signoff/strongarm_core.toml`
+ended SIGNOFF PASS. Only a last line of SIGNOFF PASS is signed off.
 
 ## Tools
 
