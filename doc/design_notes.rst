@@ -327,6 +327,25 @@ at ss_cold), and their levels before a decision differ by up to 1 mV between dec
 trip and a quiet one, so they are the first suspect. The same sample with the schematic core went
 from quiet to tripped between 37 and 38 mV with no alternation.
 
+A closer look at two decisions at 44 mV, one after a trip and one after a quiet decision, showed
+the drains of the core falling alike in both (DRAINW 42 mV below DRAINR 0.8 ns after the clock
+edge). The outputs differed from 0.5 ns on, while PHI's rise lifted them about 100 mV above VDD and
+before the cross-coupled NMOS conducted, so the load that the output latch puts on OUTW and OUTR,
+which depends on its state, turns the decision. Two probes on the output latch (samples and codes
+as above, scans of eleven decisions from 39 to 50 mV) did not cure it, and neither is in the design.
+
+- The NAND pair with OUTW and OUTR on the bottom devices of their stacks turned the alternation into
+  hysteresis. Latch A then tripped from 40 to 44 mV and stayed quiet from 45 to 48 mV, and the
+  schematic core began to give irregular decisions within 0.5 mV of its trip point.
+- Inverters on OUTW and OUTR ahead of a NOR set-reset pair, so that the outputs see the same load at
+  the start of every decision, left latch A tripping from 39 to 44 mV and quiet from 45 to 50 mV
+  with the extracted core, and the schematic core gave irregular decisions at 36.5 mV.
+
+Both runs point at the regeneration of the drawn core itself rather than at the output latch
+alone, since a change of its load moves the trip point by several millivolts both ways. The next
+step is to compare the drawn core's coupling from PHI to OUTW and OUTR, and the extracted
+capacitances of the output nodes, side by side.
+
 Each steady run costs 27% more CPU with the extracted core (4.9 against 3.9 s at tt, the same
 number of time points), which is the cost of the devices. Dropping every capacitor under 0.1 fF
 saved only 4%. The 30 samples took 84 s a sample at tt against the plan's 60, on a loaded machine.

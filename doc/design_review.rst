@@ -244,6 +244,8 @@ it. Where no bench covers a finding yet, the table says so and the open item is 
        45 mV), and quiet and tripped levels interleave, so the threshold bisection stops in 2 of 30
        samples at ss_cold and 3 at ff_hot.
      - threshold rows not measurable on the extracted core; possible decision memory in the product
-     - None yet. Inputs and outputs reset alike before each decision, and the units' leg nodes,
-       which precharge through their switches to about VDD less a threshold, are the first suspect.
+     - None yet. Inputs and outputs reset alike before each decision, but the outputs part ways
+       while PHI lifts them above VDD, so the output latch's state-dependent load turns the
+       decision. Two output-latch changes (stack order, inverters ahead of a NOR pair) moved the
+       trip point by millivolts both ways without a cure, and neither is in the design.
      - pending (``extracted_rows``); threshold bench probe with the extracted core
