@@ -324,7 +324,7 @@ latch that alternates. Latch A tripped at every other decision at 43 and 45 mV, 
 2 ns, so the memory is inside the latch and its cause is not found yet. The leg nodes between
 units and switches precharge through the switches only to about VDD less a threshold (0.6 to 0.95 V
 at ss_cold), and their levels before a decision differ by up to 1 mV between decisions that follow a
-trip and a quiet one, so they are the first suspect. The same sample with the schematic core went
+trip and a quiet one, which made them the first suspect. The same sample with the schematic core went
 from quiet to tripped between 37 and 38 mV with no alternation.
 
 A closer look at two decisions at 44 mV, one after a trip and one after a quiet decision, showed
@@ -341,10 +341,13 @@ as above, scans of eleven decisions from 39 to 50 mV) did not cure it, and neith
   the start of every decision, left latch A tripping from 39 to 44 mV and quiet from 45 to 50 mV
   with the extracted core, and the schematic core gave irregular decisions at 36.5 mV.
 
-Both runs point at the regeneration of the drawn core itself rather than at the output latch
-alone, since a change of its load moves the trip point by several millivolts both ways. The next
-step is to compare the drawn core's coupling from PHI to OUTW and OUTR, and the extracted
-capacitances of the output nodes, side by side.
+The drawn core's output nodes are light. OUTW and OUTR carry about 3.3 fF of wiring each, of which
+0.9 and 1.0 fF couple to PHI, against the schematic's estimate of 4 fF to ground on each. A third
+probe added 3 fF from each output to ground in the extracted core (an ideal capacitor, probe only).
+Latch A then stayed quiet up to 45 mV and tripped from 46 mV, with one stray trip at 44 mV in the
+eleventh decision and a trip that began only at the fourth or fifth decision at 46 and 47 mV.
+A fixed load on the outputs in the drawing is therefore the next change, with the PHI coupling of
+the two outputs matched, and the slow start of the trips at 46 and 47 mV still to be explained.
 
 Each steady run costs 27% more CPU with the extracted core (4.9 against 3.9 s at tt, the same
 number of time points), which is the cost of the devices. Dropping every capacitor under 0.1 fF
