@@ -247,5 +247,7 @@ it. Where no bench covers a finding yet, the table says so and the open item is 
      - None yet. Inputs and outputs reset alike before each decision, but the outputs part ways
        while PHI lifts them above VDD, so the output latch's state-dependent load turns the
        decision. Two output-latch changes (stack order, inverters ahead of a NOR pair) moved the
-       trip point by millivolts both ways without a cure, and neither is in the design.
+       trip point by millivolts both ways without a cure, and neither is in the design. The drawn
+       outputs carry 3.3 fF against a 4 fF estimate, and 3 fF more on each (probe) removed most of
+       the effect, so a fixed output load in the drawing is the next change.
      - pending (``extracted_rows``); threshold bench probe with the extracted core
