@@ -38,7 +38,7 @@ Xlal ALARM VDDF 0 load
 
 .save v(clk) v(rst_n) v(en) v(tripa) v(tripb) v(alarm) v(clr) v(cal_done) v(cal_err) v(well)
 + v(xch.inw) v(xch.inr) i(vdd)
-.option method=gear xtrtol=7 klu bypass=1
+.option method=gear xtrtol=1 klu bypass=1
 * A largest step over 0.25 ns lets a decided latch flip to its other state in a quiet stretch.
 .tran 100p 5612.5n 0 0.25n
 

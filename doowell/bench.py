@@ -93,7 +93,8 @@ def deck_text(env, title, saves, solver="klu"):
         "Xch VDD 0 WELL IBIAS EN CLK TRIMA4 TRIMA3 TRIMA2 TRIMA1 TRIMA0 TRIMB4 TRIMB3 TRIMB2 TRIMB1 TRIMB0 CLR TRIPA TRIPB ALARM channel",
         "Xla TRIPA VDDF 0 load", "Xlb TRIPB VDDF 0 load", "Xlal ALARM VDDF 0 load",
         # device bypass and KLU halve the CPU time of a transient; .noise needs the default solver
-        ".option method=gear noinit" + (" klu bypass=1" if solver == "klu" else ""),
+        # trtol 1 keeps a decision within 0.5 mV of a reference at reltol 1e-5 and a 10 ps step
+        ".option method=gear noinit trtol=1" + (" klu bypass=1" if solver == "klu" else ""),
         ".save " + " ".join(f"v({node})" for node in saves),
         ".end",
     ]
