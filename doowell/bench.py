@@ -2,10 +2,12 @@
 import os
 import sys
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 
 from . import signals
+from .calibrator import LatchSearch
 from .ngspice import Session, SimulationError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -15,12 +17,21 @@ CLEAR_TIME = FIRST_EDGE + 1.5 * PERIOD + 3.5e-9  # CLR falls after both latches 
 GUARD = 9
 DISCARDS = 2  # reads after the operating point that the search ignores
 STEADY = 3  # index of the fourth decision, the first that is read as steady operation
-SEARCH_START = 20  # a staircase starts eight codes above the balance; a trip at once restarts it from 31
-SEARCH_READS = 14
+SEARCH_START = 15  # about five codes above the balance; a trip at once restarts the search higher
+RESTART_CODES = 8
+SEARCH_READS_MAX = 48
 READ_DELAY = 0.24 * PERIOD  # TRIP is read this long after its latch's edge
 EDGE = 50e-12
 CODE_DELAY = 0.3e-9  # code changes this long after the clock edge, as from the calibrator's flops
 MAX_STEP = 0.25e-9  # longer steps let a decided latch flip to its other state between events
+LONGEST = 200 * PERIOD  # a read-by-read transient stops at its reads, well before this
+SETTLE_DECISIONS = 3  # a code step alone can trip a latch on the decision that follows it
+CONFIRMS = 1  # decisions that must repeat a change on a ramp
+RAMP_CYCLES = 64
+WELL_LEAD = 0.1e-9
+FORCE_LEAD = 14e-9  # a forcing pulse starts this long before latch A's edge, in its reset phase
+FORCE_WIDTH = 1e-9
+FORCE_CURRENT = 100e-6  # the well is read this long before a latch's edge, ahead of its kick
 
 
 def environment():
@@ -52,18 +63,18 @@ def decision_edge(latch, n):
     return {"a": rising_edge, "b": falling_edge}[latch](n)
 
 
-def staircase_bit(bit, first_change, start=31):
-    """PULSE of one code bit stepping start, start - 1, ... one read after another from first_change."""
-    level = float((start >> bit) & 1)
-    first = (start + 1) % 2 ** bit or 2 ** bit  # read at which the bit first toggles
-    return [level, 1.0 - level, first_change + (first - 1) * PERIOD, EDGE, EDGE,
-            2 ** bit * PERIOD - EDGE, 2 ** (bit + 1) * PERIOD]
+def code_time(latch, decision):
+    """When a latch's code changes after a read, as from the calibrator's flops.
+
+    Latch A is read at the falling edge after its decision and latch B at the next rising edge.
+    """
+    return {"a": falling_edge, "b": lambda n: rising_edge(n + 1)}[latch](decision) + CODE_DELAY
 
 
-def constant_bit(bit, code):
-    """PULSE of a bit held at one level; its edges lie past any run, so they add no breakpoints."""
-    level = float((code >> bit) & 1)
-    return [level, level, 1.0, EDGE, EDGE, 1.0, 2.0]
+def code_levels(code):
+    if not 0 <= code <= 31:
+        raise ValueError(f"code {code} out of range")
+    return [(code >> bit) & 1 for bit in range(5)]
 
 
 def deck_text(env, title, saves, solver="klu"):
@@ -83,11 +94,14 @@ def deck_text(env, title, saves, solver="klu"):
         "* A source on no circuit node marks the strike's edges, so that a short strike is never stepped over.",
         "Vmark MARK 0 PULSE(0 1 1u 1n 1n 10n 1)",
         "Xsink IBIAS VDDF 0 biassink",
+        "* Current pulses into latch A's output latch force its previous decision (hysteresis reads).",
+        "Iforcetrip xch.xsa.xlogic.tripb 0 PWL(0 0 1 0)",
+        "Iforcequiet xch.xsa.xlogic.tripq 0 PWL(0 0 1 0)",
     ]
     for latch in "ab":
         for bit in range(5):
             name = f"{latch}{bit}"
-            lines.append(f"Vt{name} T{name}S 0 PULSE({{vdd}} {{vdd}} 0 {EDGE:g} {EDGE:g} {PERIOD:g} {2 * PERIOD:g})")
+            lines.append(f"Vt{name} T{name}S 0 PWL(0 {{vdd}} 1 {{vdd}})")
             lines.append(f"Xt{name} T{name}S TRIM{latch.upper()}{bit} VDDF 0 driver")
     lines += [
         "Xch VDD 0 WELL IBIAS EN CLK TRIMA4 TRIMA3 TRIMA2 TRIMA1 TRIMA0 TRIMB4 TRIMB3 TRIMB2 TRIMB1 TRIMB0 CLR TRIPA TRIPB ALARM channel",
@@ -138,15 +152,11 @@ class ChannelBench:
         self.alter("i.xwell.istrike[exp]", [0, strike, start, width / 20, start + width, width / 20])
         self.alter("vmark[pulse]", [0, 1, start, width / 20, width / 20, width, 1])
 
-    def set_bits(self, latch, bits):
-        for bit, values in enumerate(bits):
-            self.alter(f"vt{latch}{bit}[pulse]", [values[0] * self.vdd, values[1] * self.vdd] + values[2:])
-
     def set_codes(self, code_a, code_b):
+        """Both codes held from the operating point, for the runs that follow."""
         for latch, code in (("a", code_a), ("b", code_b)):
-            if not 0 <= code <= 31:
-                raise ValueError(f"code {code} out of range")
-            self.set_bits(latch, [constant_bit(bit, code) for bit in range(5)])
+            for bit, level in enumerate(code_levels(code)):
+                self.alter(f"vt{latch}{bit}[pwl]", [0, level * self.vdd, 1, level * self.vdd])
 
     def reads(self, time, latch, first, count):
         """Decisions of one latch, read after each of its edges."""
@@ -154,59 +164,43 @@ class ChannelBench:
         at = np.array([decision_edge(latch, n) + READ_DELAY for n in range(first, first + count)])
         return signals.logic(time, self.wave(node), at, self.vdd)
 
-    def staircase(self, start=31, reads=None):
-        """Both codes step down from start as the calibrator steps them; returns the calibrator's result.
+    def transient(self, code_a, code_b, current=0.0, max_step=MAX_STEP):
+        """A transient from the operating point that the caller advances read by read."""
+        return Transient(self, {"a": code_a, "b": code_b}, current, max_step)
 
-        The first two reads after the operating point are discarded, since they are not steady yet,
-        and both are taken at the start code.
+    def search(self, start=SEARCH_START):
+        """The calibrator's codes, found read by read, and the transient that found them.
+
+        Returns {latch: (final code, trip code, error)} and the transient, which goes on at the
+        final codes. A search from below 31 whose first counted read trips starts again higher.
         """
-        reads = start + 1 if reads is None else reads
-        # latch A decides at rising edges, so its code changes at the falling edge before
-        self.set_bits("a", [staircase_bit(bit, falling_edge(DISCARDS) + CODE_DELAY, start) for bit in range(5)])
-        self.set_bits("b", [staircase_bit(bit, rising_edge(DISCARDS + 1) + CODE_DELAY, start) for bit in range(5)])
-        self.set_well()
-        self.set_clear(1.0)
-        stop = falling_edge(DISCARDS + reads - 1) + READ_DELAY
-        time = self.run_until_both_trip(stop, falling_edge(DISCARDS) + READ_DELAY)
-        return {latch: signals.trim_search(self.reads(time, latch, DISCARDS, self.reads_within(time, latch, DISCARDS, reads)),
-                                           GUARD, start)
-                for latch in "ab"}
-
-    def run_until_both_trip(self, stop, earliest):
-        """A transient that ends one read after both TRIP outputs are high, or at stop.
-
-        Reads after the first trip of both latches do not change the search's result.
-        """
-        high = 0.75 * self.vdd
-        self.session.command(f"stop when v(tripa) > {high:.4g} when v(tripb) > {high:.4g} when time > {earliest:.6g}")
-        try:
-            time = self.run(stop)
-        finally:
-            self.session.command("delete all")
-        end = time[-1] + READ_DELAY + 1e-9
-        if end < stop:
-            self.session.command(f"stop when time > {end:.6g}")
-            try:
-                self.session.command("resume")
-            finally:
-                self.session.command("delete all")
-            time = self.session.vector("time")
-        return time
-
-    @staticmethod
-    def reads_within(time, latch, first, count):
-        """How many of a latch's reads from decision first on lie within the transient."""
-        return sum(decision_edge(latch, n) + READ_DELAY <= time[-1] for n in range(first, first + count))
-
-    def search(self, start=SEARCH_START, reads=SEARCH_READS):
-        """The calibrator's result from a staircase that starts a few codes above the trip.
-
-        A latch that trips at once, or not within the reads, gets the whole staircase from 31.
-        """
-        result = self.staircase(start, reads)
-        if any(final is None or trip == start for final, trip, _ in result.values()):
-            result = self.staircase()
-        return result
+        for first in sorted({start, min(31, start + RESTART_CODES), 31}):
+            transient = self.transient(first, first)
+            searches = {latch: LatchSearch(first, GUARD) for latch in "ab"}
+            restart = False
+            for decision in range(SEARCH_READS_MAX):
+                for latch in "ab":
+                    search = searches[latch]
+                    if search.stopped:
+                        continue
+                    trip = transient.decision(latch, decision)
+                    transient.last_read[latch] = decision
+                    if trip and first < 31 and decision == DISCARDS:
+                        restart = True
+                        break
+                    code = search.code
+                    search.read(trip)
+                    if search.code != code:
+                        transient.set_code(latch, search.code, code_time(latch, decision))
+                if restart or all(search.stopped for search in searches.values()):
+                    break
+            if restart:
+                continue
+            if not all(search.stopped for search in searches.values()):
+                raise SimulationError(f"the search did not end within {SEARCH_READS_MAX} reads")
+            return {latch: (search.final_code, search.trip_code, search.error)
+                    for latch, search in searches.items()}, transient
+        raise SimulationError("the search from code 31 tripped at once")
 
     # PULSES
     def strike(self, amp, start, width, cycles=2.0):
@@ -247,6 +241,213 @@ class ChannelBench:
         time = self.run(last + READ_DELAY)
         well = float(signals.sample(time, self.wave("well"), [last])[0])
         return {latch: bool(self.reads(time, latch, STEADY, 1)[0]) for latch in latches}, well
+
+
+class Crossings(NamedTuple):
+    levels: dict  # mV, the mean of the levels read on either side of each latch's change
+    widths: dict  # mV, the distance between those levels
+    last: int  # index of the last decision read
+
+
+class Transient:
+    """One transient that stops at each read, so sources can be changed ahead of the time reached.
+
+    Every source is a PWL whose points are kept here, and each change is written into the source
+    before the simulation reaches it.
+    """
+
+    def __init__(self, bench, codes, current, max_step=MAX_STEP):
+        self.bench = bench
+        self.max_step = max_step
+        self.vdd = bench.vdd
+        self.bits = {latch: [[[0.0, level * self.vdd]] for level in code_levels(code)] for latch, code in codes.items()}
+        self.codes = dict(codes)
+        self.changed = {latch: 0.0 for latch in codes}
+        self.last_read = {latch: None for latch in codes}
+        self.current = [[0.0, current]]
+        self.reached = 0.0
+        self.started = False
+        bench.set_well()
+        bench.set_clear(1.0)
+        for latch in codes:
+            self._write_bits(latch)
+        self._write_current()
+        for source in ("iforcetrip", "iforcequiet"):
+            bench.alter(f"{source}[pwl]", [0, 0, 1, 0])
+
+    def _write_bits(self, latch):
+        for bit, points in enumerate(self.bits[latch]):
+            self.bench.alter(f"vt{latch}{bit}[pwl]", [value for point in points + [[1.0, points[-1][1]]] for value in point])
+
+    def _write_current(self):
+        points = self.current + [[1.0, self.current[-1][1]]]
+        self.bench.alter("i.xwell.iramp[pwl]", [value for point in points for value in point])
+
+    def _ahead(self, at):
+        if at <= self.reached:
+            raise SimulationError(f"a change at {at:.4g} s lies behind the time reached, {self.reached:.4g} s")
+
+    def set_code(self, latch, code, at):
+        self._ahead(at)
+        if at <= max(points[-1][0] for points in self.bits[latch]):
+            raise SimulationError(f"code change at {at:.4g} s before the last one")
+        for bit, level in enumerate(code_levels(code)):
+            points = self.bits[latch][bit]
+            if points[-1][1] != level * self.vdd:
+                points += [[at, points[-1][1]], [at + EDGE, level * self.vdd]]
+        self.codes[latch] = code
+        self.changed[latch] = at
+        self._write_bits(latch)
+
+    def set_current(self, start, points):
+        """Well current held until start, then through the (delay, current) points after it.
+
+        Points of an earlier change that lie past start are dropped.
+        """
+        self._ahead(start)
+        times, values = np.array(self.current).T
+        held = float(np.interp(start, times, values))
+        self.current = [point for point in self.current if point[0] < start] + [[start, held]]
+        self.current += [[start + delay, value] for delay, value in points]
+        if np.any(np.diff([point[0] for point in self.current]) <= 0):
+            raise SimulationError("well current points out of time order")
+        self._write_current()
+
+    def force(self, trip, decisions):
+        """Latch A's output latch forced to a trip or a quiet decision before each of the decisions."""
+        source = "iforcetrip" if trip else "iforcequiet"
+        points = [[0.0, 0.0]]
+        for n in decisions:
+            start = decision_edge("a", n) - FORCE_LEAD
+            self._ahead(start)
+            points += [[start, 0.0], [start + EDGE, FORCE_CURRENT], [start + FORCE_WIDTH, FORCE_CURRENT],
+                       [start + FORCE_WIDTH + EDGE, 0.0]]
+        self.bench.alter(f"{source}[pwl]", [value for point in points + [[1.0, 0.0]] for value in point])
+
+    def advance(self, until):
+        if until <= self.reached:
+            return
+        session = self.bench.session
+        session.command(f"stop when time > {until:.9g}")
+        try:
+            if self.started:
+                session.command("resume")
+            else:
+                session.command(f"tran {min(100e-12, self.max_step):g} {LONGEST:g} 0 {self.max_step:g}")
+                self.bench.runs += 1
+                self.started = True
+        finally:
+            session.command("delete all")
+        self.reached = float(session.vector("time")[-1])
+        if self.reached < until:
+            raise SimulationError(f"transient ended at {self.reached:.4g} s, before {until:.4g} s")
+
+    def decision(self, latch, n):
+        """Decision n of a latch after the operating point, read after its edge."""
+        at = decision_edge(latch, n) + READ_DELAY
+        self.advance(at)
+        node = {"a": "tripa", "b": "tripb"}[latch]
+        time = self.bench.wave("time")
+        return bool(signals.logic(time, self.bench.wave(node), [at], self.vdd)[0])
+
+    def well(self, latch, n):
+        """Well voltage just before decision n's clock edge."""
+        at = decision_edge(latch, n) - WELL_LEAD
+        self.advance(at)
+        return float(signals.sample(self.bench.wave("time"), self.bench.wave("well"), [at])[0])
+
+
+    def next_code_time(self, latch):
+        """The first time after the time reached at which a latch's code can change, with its decision."""
+        n = 0
+        while code_time(latch, n) <= self.reached:
+            n += 1
+        return code_time(latch, n)
+
+    def move_current(self, level_mv, by, resistance):
+        """Well current taken linearly from its present value to a level in mV, reached at time by."""
+        start = self.reached + 0.1e-9
+        self.set_current(start, [(by - start, level_mv * 1e-3 / resistance)])
+
+    def next_decision(self, latch):
+        """Index of a latch's first decision whose well reading still lies ahead."""
+        n = 0
+        while decision_edge(latch, n) - WELL_LEAD <= self.reached:
+            n += 1
+        return n
+
+    def first_steady(self, latch, settle=SETTLE_DECISIONS):
+        """Index of a latch's first decision that is the settle-th after the last code change of
+        either latch, and still ahead of the time reached."""
+        n = 0
+        while decision_edge(latch, n) < max(self.changed.values()):
+            n += 1
+        return max(n + settle - 1, self.next_decision(latch))
+
+    def offsets(self, latches, n):
+        """Well voltage in mV before decision n of each latch, with the current steady since then."""
+        return {latch: 1e3 * self.well(latch, n) for latch in latches}
+
+    def ramp(self, latches, first, resistance, slope_mv, offsets, rising=True, lead=None, cycles=RAMP_CYCLES):
+        """Well levels in mV at which latches change their decision on a slow ramp of the well current.
+
+        The current ramps by slope_mv a cycle from its present value, after a faster lead of
+        (mV, cycles) if one is given. Each latch's level at a decision is the well voltage before its
+        edge less its offset, the same reading with the current steady. A latch must start quiet on
+        a rising ramp and tripped on a falling one, and keep its new decision for CONFIRMS more
+        decisions.
+        """
+        sign = 1.0 if rising else -1.0
+        start = self.reached + 0.1e-9
+        times, values = np.array(self.current).T
+        current = float(np.interp(start, times, values))
+        points, delay = [], 0.0
+        if lead is not None:
+            lead_mv, lead_cycles = lead
+            delay = lead_cycles * PERIOD
+            current += sign * lead_mv * 1e-3 / resistance
+            points.append((delay, current))
+        points.append((delay + cycles * PERIOD, current + sign * cycles * slope_mv * 1e-3 / resistance))
+        self.set_current(start, points)
+
+        levels = {latch: [] for latch in latches}
+        change = {}
+        n = first
+        while len(change) < len(latches):
+            if n > first + cycles + (lead[1] if lead else 0):
+                raise NoTripPoint(f"latch {', '.join(sorted(set(latches) - set(change)))} kept its decision over the ramp")
+            for latch in latches:
+                if latch in change and len(levels[latch]) > change[latch] + CONFIRMS:
+                    continue
+                level = 1e3 * self.well(latch, n) - offsets[latch]
+                flipped = self.decision(latch, n) == rising
+                if latch not in change:
+                    if flipped and not levels[latch]:
+                        raise NoTripPoint(f"latch {latch} decided past the ramp's start at {level:.2f} mV")
+                    if flipped:
+                        change[latch] = len(levels[latch])
+                elif not flipped:
+                    raise SimulationError(f"latch {latch} went back at {level:.2f} mV after changing at "
+                                          f"{levels[latch][change[latch]]:.2f} mV on the ramp")
+                levels[latch].append(level)
+            n += 1
+        while any(len(levels[latch]) <= change[latch] + CONFIRMS for latch in latches):
+            for latch in latches:
+                if len(levels[latch]) <= change[latch] + CONFIRMS:
+                    level = 1e3 * self.well(latch, n) - offsets[latch]
+                    if (self.decision(latch, n) == rising) is False:
+                        raise SimulationError(f"latch {latch} went back at {level:.2f} mV on the ramp")
+                    levels[latch].append(level)
+            n += 1
+        sides = {latch: (levels[latch][change[latch] - 1], levels[latch][change[latch]]) for latch in latches}
+        return Crossings({latch: 0.5 * sum(pair) for latch, pair in sides.items()},
+                         {latch: abs(pair[1] - pair[0]) for latch, pair in sides.items()}, n - 1)
+
+    def hold_current(self):
+        """Holds the well current at its present value from just after the time reached."""
+        start = self.reached + 0.1e-9
+        times, values = np.array(self.current).T
+        self.set_current(start, [(EDGE, float(np.interp(start, times, values)))])
 
 
 def report(figures, notes=()):

@@ -2,11 +2,17 @@
 import math
 import os
 
-from .bench import GUARD, ChannelBench, report
-from .strongarm import FINE_MV, trip_point
+from .bench import GUARD, ChannelBench, report, steady_trip_points
 
 BOLTZMANN = 1.380649e-23
 LOW_CODE = 12
+RESOLUTION_MV = 1.0
+
+
+def trip_point(bench, resistance, code_a, code_b, guess_mv, window_mv):
+    """Latch A's trip point in mV from steady decisions at fixed codes."""
+    bench.set_codes(code_a, code_b)
+    return steady_trip_points(bench, resistance, {"a": guess_mv}, window_mv, RESOLUTION_MV)["a"]
 
 
 def total(bench, command):
@@ -43,8 +49,8 @@ def main():
     bench = ChannelBench("noise", saves=("tripa", "tripb", "well", "xch.inw", "xch.inr"), solver="sparse")
     gain = follower_gain(bench)
     resistance = bench.well_resistance()
-    low = trip_point(bench, resistance, LOW_CODE, LOW_CODE + GUARD, 0.0, 16.0, FINE_MV)
-    high = trip_point(bench, resistance, LOW_CODE + GUARD, LOW_CODE + GUARD, GUARD * 6.5, 16.0, FINE_MV)
+    low = trip_point(bench, resistance, LOW_CODE, LOW_CODE + GUARD, 0.0, 16.0)
+    high = trip_point(bench, resistance, LOW_CODE + GUARD, LOW_CODE + GUARD, GUARD * 6.5, 16.0)
     guard_mv = high - low
     bench.set_well()
     bench.session.command("delete all")  # the deck's .save list leaves .noise nothing to write

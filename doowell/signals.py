@@ -68,26 +68,6 @@ def average(time, value, start, stop):
     return float(np.trapezoid(np.interp(grid, time, value), grid) / (stop - start))
 
 
-def trim_search(trips, guard=8, start=31):
-    """Final code from the trips read at codes start, start - 1, ..., as the calibrator finds it.
-
-    Returns (final code, trip code or None, error flag). Reads that stop above code 0 without a
-    trip give (None, None, False), since the calibrator's result is not known yet.
-    """
-    trips = [bool(trip) for trip in trips]
-    if not 0 <= start <= 31 or not 1 <= len(trips) <= start + 1:
-        raise MeasurementError(f"a trim staircase from code {start} has 1 to {start + 1} reads, not {len(trips)}")
-    for step, tripped in enumerate(trips):
-        code = start - step
-        if tripped:
-            if code > 31 - guard:
-                return 31, code, True
-            return code + guard, code, False
-    if len(trips) < start + 1:
-        return None, None, False
-    return guard, None, True
-
-
 def worst(values, key=max):
     """The worst of named values as (name, value); max picks the largest."""
     if not values:

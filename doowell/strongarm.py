@@ -1,67 +1,73 @@
-"""Trip point of latch A at every code, with the followers as its source and latch B at its final code beside it."""
+"""Trip point of latch A over the codes that the guard figures need, with latch B at its final code beside it."""
 from . import signals
-from .bench import GUARD, ChannelBench, NoTripPoint, report, steady_trip_points
+from .bench import GUARD, PERIOD, ChannelBench, decision_edge, report
 
-DESIGN_LSB_MV = 6.5
+DESIGN_LSB_MV = 6.4
 SPAN = 6  # trip codes c0 - 6 to c0 + 6 for the guard's slope
-FINE_MV = 1.0  # resolution over the codes that the guard figures read, which fit five codes
-COARSE_MV = 4.0
-NEIGHBOUR_MV = 0.25
+WINDOW = 2  # codes each side of a guard slope's least-squares fit
+SWEEP_SLOPE_MV = 1.0  # a cycle, so each trip point is read within 1 mV
+FINE_SLOPE_MV = 0.25
+MARGIN_MV = 1.0  # below the predicted trip point where a code's ramp starts
 
 
-def trip_point(bench, resistance, code_a, code_b, guess_mv, window_mv, resolution_mv):
-    bench.set_codes(code_a, code_b)
-    return steady_trip_points(bench, resistance, {"a": guess_mv}, window_mv, resolution_mv)["a"]
+def crossing(run, resistance, offsets, code_a, code_b, predicted_mv, slope_mv, force=None):
+    """Trip point of latch A in mV at one pair of codes, read on a ramp that starts just below the prediction.
 
-
-def predict(offsets, code, share):
-    """Guess and window for the next trip point, from the two nearest codes already measured.
-
-    The window is a share of the last step, since the step grows with the distance from the balance.
+    With force, latch A's output latch is forced to a trip (True) or a quiet decision (False)
+    before each decision that the ramp reads.
     """
-    near = sorted(offsets, key=lambda known: abs(known - code))[:2]
-    if len(near) == 1:
-        return offsets[near[0]] + (code - near[0]) * DESIGN_LSB_MV, 2 * DESIGN_LSB_MV
-    first, second = near
-    step = (offsets[first] - offsets[second]) / (first - second)
-    return offsets[first] + step * (code - first), max(2.0, share * abs(step))
+    for latch, code in (("a", code_a), ("b", code_b)):
+        if run.codes[latch] != code:
+            run.set_code(latch, code, run.next_code_time(latch))
+    first = run.first_steady("a")
+    run.move_current(predicted_mv - MARGIN_MV, decision_edge("a", first) - PERIOD, resistance)
+    if force is not None:
+        run.force(force, range(first, first + 64))
+    rising = not run.decision("a", first)
+    result = run.ramp("a", first, resistance, slope_mv, offsets, rising=rising)
+    if force is not None:
+        run.force(force, [])
+    return result.levels["a"]
 
 
 def main():
     bench = ChannelBench("strongarm", saves=("tripa", "tripb", "well"))
-    search = bench.search()
+    resistance = bench.well_resistance()
+    search, run = bench.search()
     code_b = search["b"][0]
     balance = search["a"][1]
     if balance is None or code_b is None:
         raise SystemExit("the trim search found no trip code")
-    resistance = bench.well_resistance()
+    offsets = {latch: run.offsets(latch, run.last_read[latch])[latch] for latch in "ab"}
 
-    # TRIP POINT AT EVERY CODE
-    # Upwards from the balance first, then downwards, so each guess comes from its neighbours.
-    fine = range(balance - SPAN - 2, balance + SPAN + GUARD + 3)
-    offsets = {}
-    unmeasured = []
-    for code in list(range(balance, 32)) + list(range(balance - 1, -1, -1)):
-        resolution, share = (FINE_MV, 0.3) if code in fine else (COARSE_MV, 0.6)
-        guess, window = predict(offsets, code, share) if offsets else (0.0, 2 * DESIGN_LSB_MV)
-        try:
-            offsets[code] = trip_point(bench, resistance, code, code_b, guess, window, resolution)
-        except NoTripPoint:
-            unmeasured.append(code)
+    # TRIP POINT OVER THE CODES
+    # Upwards from the lowest code, each code's ramp starting just below the step that the one before predicts.
+    low = max(0, balance - SPAN - WINDOW)
+    high = min(31, balance + SPAN + WINDOW + GUARD)
+    offsets_mv = {}
+    predicted, step = -(balance - low + 0.5) * DESIGN_LSB_MV, DESIGN_LSB_MV
+    for code in range(low, high + 1):
+        offsets_mv[code] = crossing(run, resistance, offsets, code, code_b, predicted, SWEEP_SLOPE_MV)
+        if code - 1 in offsets_mv:
+            step = offsets_mv[code] - offsets_mv[code - 1]
+        predicted = offsets_mv[code] + step
     # the table goes out first, so a failed figure below still leaves it in the log
-    print("trip points, mV: " + " ".join(f"{code}:{value:.2f}" for code, value in sorted(offsets.items())), flush=True)
-    figures = signals.guard_figures(offsets, balance, GUARD, SPAN)
+    print("trip points, mV: " + " ".join(f"{code}:{value:.2f}" for code, value in sorted(offsets_mv.items())), flush=True)
+    figures = signals.guard_figures(offsets_mv, balance, GUARD, SPAN, WINDOW)
 
-    # OTHER LATCH'S CODE
+    # OTHER LATCH'S CODE AND FORCED HISTORY
+    # Read at latch A's final code; a forced trip before each decision shows any memory of the last one.
     final = min(balance + GUARD, 31)
-    quiet = trip_point(bench, resistance, final, 0, offsets[final], 2.0, NEIGHBOUR_MV)
-    busy = trip_point(bench, resistance, final, 31, quiet, 2.0, NEIGHBOUR_MV)
+    quiet = crossing(run, resistance, offsets, final, 0, offsets_mv[final], FINE_SLOPE_MV)
+    busy = crossing(run, resistance, offsets, final, 31, quiet, FINE_SLOPE_MV)
+    after_quiet = crossing(run, resistance, offsets, final, code_b, offsets_mv[final], FINE_SLOPE_MV, force=False)
+    after_trip = crossing(run, resistance, offsets, final, code_b, after_quiet, FINE_SLOPE_MV, force=True)
 
     result = {
         "lsb_mv": figures["lsb"],
         "step_balance_mv": figures["step_balance"],
-        "step_low_mv": offsets[balance - 3] - offsets[balance - 4],
-        "step_high_mv": offsets[balance + 12] - offsets[balance + 11],
+        "step_low_mv": offsets_mv[balance - 3] - offsets_mv[balance - 4],
+        "step_high_mv": offsets_mv[balance + 12] - offsets_mv[balance + 11],
         "guard_slope_mv": figures["guard_slope"],
         "guard_slope_code": figures["guard_slope_code"],
         "guard_low_mv": figures["guard_low"],
@@ -71,14 +77,17 @@ def main():
         "neighbour_shift_mv": abs(busy - quiet),
         "trip_neighbour_0_mv": quiet,
         "trip_neighbour_31_mv": busy,
-        "runs": bench.runs,
+        "hysteresis_mv": abs(after_quiet - after_trip),
+        "trip_after_quiet_mv": after_quiet,
+        "trip_after_trip_mv": after_trip,
+        "cycles": run.reached / PERIOD,
     }
-    result.update({f"offset_{code:02d}_mv": value for code, value in sorted(offsets.items())})
-    notes = [f"no trip point found at codes {sorted(unmeasured)}"] if unmeasured else []
-    report(result, notes + [
-        "latch A, well-referred, from steady decisions (the fourth after the operating point) of schematic transients",
+    result.update({f"offset_{code:02d}_mv": value for code, value in sorted(offsets_mv.items())})
+    report(result, [
+        "latch A, well-referred, read on slow well ramps three decisions or more after each code change, extracted core",
         f"latch B held at its own calibrated code {code_b} while A is measured; lsb_mv is the mean step over the guard above the trip code",
-        f"guard_slope_mv is the largest change of the {GUARD}-step sum per code of trip code over codes {balance - SPAN} to {balance + SPAN}"])
+        f"guard_slope_mv is the largest change of the {GUARD}-step sum per code of trip code over codes {balance - SPAN} to {balance + SPAN}",
+        "hysteresis_mv is the distance between the trip points after forced quiet decisions and after forced trips, latch B at its final code"])
 
 
 if __name__ == "__main__":

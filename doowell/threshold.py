@@ -1,28 +1,39 @@
 """Well-referred threshold of both latches after the trim search, and at the fixed design code."""
-from .bench import ChannelBench, report, steady_trip_points
+from .bench import PERIOD, ChannelBench, code_time, report
 
 UNTRIMMED_CODE = 20  # final code of both latches at the typical corner
-GUESS_MV = 47.0
-WINDOW_MV = 16.0
-RESOLUTION_MV = 2.0  # adds about 0.6 mV rms, or 0.04 mV to a sigma of 5 mV
-UNTRIMMED_MV = 4.0  # sigma_before_trim is only reported
-STEP_MV = 5.5  # trim step near the final code, for the guess at the fixed code
+SLOPE_MV = 2.0  # a cycle on the ramp, so each latch reads a level every 2 mV
+LEAD = (40.0, 4)  # mV and cycles of the faster ramp from zero, over the code change
+UNTRIMMED_SLOPE_MV = 6.0  # sigma_before_trim is only reported
 
 
 def main():
     bench = ChannelBench("threshold", saves=("tripa", "tripb", "well"))
-    search = bench.search()
     resistance = bench.well_resistance()
+    search, run = bench.search()
     (code_a, trip_a, error_a), (code_b, trip_b, error_b) = search["a"], search["b"]
 
-    bench.set_codes(code_a, code_b)
-    trimmed = steady_trip_points(bench, resistance, {"a": GUESS_MV, "b": GUESS_MV}, WINDOW_MV, RESOLUTION_MV)
+    # TRIMMED
+    # The well's offset is read at each latch's last search read, with no current since the start.
+    offsets = {latch: run.offsets(latch, run.last_read[latch])[latch] for latch in "ab"}
+    settled = max(run.first_steady(latch) for latch in "ab")
+    trimmed, widths, last = run.ramp("ab", settled, resistance, SLOPE_MV, offsets, lead=LEAD)
 
-    # latch A alone at the fixed code, to keep the run short, guessed from its trimmed threshold
-    bench.set_codes(UNTRIMMED_CODE, UNTRIMMED_CODE)
-    shift = (UNTRIMMED_CODE - code_a) * STEP_MV
-    untrimmed = steady_trip_points(bench, resistance, {"a": trimmed["a"] + shift},
-                                   WINDOW_MV / 2 + abs(shift) / 4, UNTRIMMED_MV)
+    # A latch that changed during the faster lead is read again on a slow falling ramp.
+    coarse = "".join(latch for latch in "ab" if widths[latch] > 1.5 * SLOPE_MV)
+    if coarse:
+        run.hold_current()
+        levels, widths, last = run.ramp(coarse, last + 1, resistance, SLOPE_MV, offsets, rising=False)
+        trimmed.update(levels)
+
+    # LATCH A AT THE FIXED CODE
+    # The ramp turns at the level reached, down when latch A still trips at the fixed code.
+    run.hold_current()
+    for latch in "ab":
+        run.set_code(latch, UNTRIMMED_CODE, code_time(latch, last + 1))
+    first = run.first_steady("a")
+    rising = not run.decision("a", first)
+    untrimmed = run.ramp("a", first, resistance, UNTRIMMED_SLOPE_MV, offsets, rising=rising).levels
 
     trips = [-1 if trip is None else trip for trip in (trip_a, trip_b)]
     report({
@@ -30,9 +41,11 @@ def main():
         "untrimmed_mv": untrimmed["a"],
         "trip_code_low": min(trips), "trip_code_high": max(trips),
         "code_a": code_a, "code_b": code_b, "cal_err": int(error_a or error_b),
-        "well_kohm": resistance * 1e-3, "runs": bench.runs,
-    }, ["thresholds are well-referred, from steady decisions of schematic transients; thresh_mv is latch A and thresh_b_mv latch B",
-        f"untrimmed_mv is latch A at the fixed code {UNTRIMMED_CODE}"])
+        "offset_a_mv": offsets["a"], "offset_b_mv": offsets["b"],
+        "well_kohm": resistance * 1e-3, "coarse_reads": len(coarse), "cycles": run.reached / PERIOD,
+    }, ["thresholds are well-referred, read on a slow well ramp after the calibrator's search in one transient of the extracted core;"
+        " thresh_mv is latch A and thresh_b_mv latch B",
+        f"untrimmed_mv is latch A at the fixed code {UNTRIMMED_CODE}, read on a ramp of {UNTRIMMED_SLOPE_MV:g} mV a cycle"])
 
 
 if __name__ == "__main__":

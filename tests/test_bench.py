@@ -58,25 +58,6 @@ def test_trip_points_fail_without_a_trip_or_out_of_order():
         bench.trip_points(not_monotonic, {"a": 50.0, "b": 50.0}, 16.0, 0.5)
 
 
-def codes_read(start, first):
-    codes = []
-    for read in range(start + 1):
-        time = first + (read - 0.5) * bench.PERIOD
-        code = 0
-        for bit in range(5):
-            initial, toggled, delay, rise, fall, width, period = bench.staircase_bit(bit, first, start)
-            phase = (time - delay) % period if time >= delay else None
-            level = toggled if phase is not None and phase < width + rise else initial
-            code |= int(level) << bit
-        codes.append(code)
-    return codes
-
-
-@pytest.mark.parametrize("start", [31, 20, 16, 13, 1, 0])
-def test_staircase_bits_count_down(start):
-    assert codes_read(start, 17.8e-9) == list(range(start, -1, -1))
-
-
 class FakeStrikeBench(bench.ChannelBench):
     """A channel bench whose transient is a given ALARM waveform, ending where the run stopped."""
 
@@ -127,49 +108,167 @@ def test_strike_fails_on_an_early_alarm_or_a_short_run():
         FakeStrikeBench(None, 90e-9).strike(40e-6, 70e-9, 10e-9)
 
 
-def test_reads_within_counts_each_latch_on_its_own_edges():
-    end = bench.rising_edge(5) + bench.READ_DELAY
-    time = np.linspace(0.0, end, 101)
-    assert bench.ChannelBench.reads_within(time, "a", bench.DISCARDS, 14) == 4
-    assert bench.ChannelBench.reads_within(time, "b", bench.DISCARDS, 14) == 3
-    assert bench.ChannelBench.reads_within(time, "a", bench.DISCARDS, 2) == 2
+class FakeBench:
+    """Stands in for the channel bench: sources are recorded, nothing is simulated."""
 
-
-class FakeStaircaseBench(bench.ChannelBench):
-    """A bench whose transient stops at trip (both TRIP outputs high) and whose resume runs to its stop."""
-
-    def __init__(self, trip):
+    def __init__(self):
         self.vdd = 1.8
-        self.commands = []
-        self.trip = trip
-        self.session = self
+        self.sources = {}
         self.runs = 0
 
-    def command(self, text):
-        self.commands.append(text)
-        if text == "resume":
-            stop = float(self.commands[-2].split(">")[1])
-            self.time = np.linspace(0.0, stop, 101)
+    def alter(self, source, values):
+        self.sources[source] = list(values)
 
-    def run(self, stop):
-        self.runs += 1
-        self.time = np.linspace(0.0, min(stop, self.trip), 101)
-        return self.time
+    def set_well(self, *args):
+        pass
 
-    def vector(self, name):
-        return self.time
+    def set_clear(self, *args):
+        pass
 
 
-def test_staircase_run_ends_one_read_after_both_trips():
-    trip = bench.falling_edge(9) + 2e-9
-    time = FakeStaircaseBench(trip).run_until_both_trip(1e-6, 50e-9)
-    assert time[-1] == pytest.approx(trip + bench.READ_DELAY + 1e-9, rel=1e-6)
-    assert bench.ChannelBench.reads_within(time, "b", bench.DISCARDS, 14) == 8
+class FakeTransient(bench.Transient):
+    """A transient whose latches trip above a threshold in mV that depends on their code.
+
+    The well follows its current at once through 10 kOhm, plus an offset of 1.5 mV. A latch whose
+    code has just changed trips on its next decision, as a code step alone can.
+    """
+
+    def __init__(self, thresholds, codes, current=0.0, one_off=False):
+        super().__init__(FakeBench(), codes, current)
+        self.thresholds = thresholds
+        self.one_off = one_off
+
+    def advance(self, until):
+        self.reached = max(self.reached, until)
+
+    def code_at(self, latch, time):
+        code = 0
+        for bit, points in enumerate(self.bits[latch]):
+            times, values = np.array(points + [[1.0, points[-1][1]]]).T
+            code |= int(np.interp(time, times, values) > self.vdd / 2) << bit
+        return code
+
+    def well(self, latch, n):
+        at = bench.decision_edge(latch, n) - bench.WELL_LEAD
+        self.advance(at)
+        times, values = np.array(self.current + [[1.0, self.current[-1][1]]]).T
+        return float(np.interp(at, times, values)) * 10e3 + 1.5e-3
+
+    def decision(self, latch, n):
+        edge = bench.decision_edge(latch, n)
+        self.advance(edge + bench.READ_DELAY)
+        code = self.code_at(latch, edge)
+        if self.one_off and self.code_at(latch, edge - bench.PERIOD) != code:
+            return True
+        return 1e3 * self.well(latch, n) - 1.5 > self.thresholds[latch](code)
 
 
-def test_staircase_run_without_both_trips_runs_to_its_stop():
-    fake = FakeStaircaseBench(1.0)
-    time = fake.run_until_both_trip(300e-9, 50e-9)
-    assert time[-1] == pytest.approx(300e-9)
-    assert "resume" not in fake.commands and fake.commands[-1] == "delete all"
-    assert fake.commands[0].startswith("stop when v(tripa)") and "v(tripb)" in fake.commands[0]
+def linear(balance, step=6.0):
+    """Threshold in mV of a latch that trips at zero well level from its balance code down."""
+    return lambda code: (code - balance - 0.5) * step
+
+
+def test_code_times_follow_the_calibrator_edges():
+    assert bench.code_time("a", 3) == pytest.approx(bench.falling_edge(3) + bench.CODE_DELAY)
+    assert bench.code_time("b", 3) == pytest.approx(bench.rising_edge(4) + bench.CODE_DELAY)
+    assert bench.code_time("a", 3) < bench.code_time("b", 3)
+
+
+def test_code_levels_and_range():
+    assert bench.code_levels(19) == [1, 1, 0, 0, 1]
+    with pytest.raises(ValueError):
+        bench.code_levels(32)
+
+
+def test_changes_behind_the_time_reached_fail():
+    run = FakeTransient({"a": linear(12), "b": linear(12)}, {"a": 20, "b": 20})
+    run.advance(100e-9)
+    with pytest.raises(SimulationError):
+        run.set_code("a", 19, 90e-9)
+    with pytest.raises(SimulationError):
+        run.set_current(50e-9, [(1e-9, 1e-6)])
+
+
+def test_current_changes_hold_the_present_value_and_drop_later_points():
+    run = FakeTransient({"a": linear(12), "b": linear(12)}, {"a": 20, "b": 20})
+    run.set_current(10e-9, [(10e-9, 2e-6)])
+    run.set_current(15e-9, [(5e-9, 0.0)])
+    assert run.current == [[0.0, 0.0], [10e-9, 0.0], [15e-9, pytest.approx(1e-6)], [20e-9, 0.0]]
+    written = run.bench.sources["i.xwell.iramp[pwl]"]
+    assert written[-2:] == [1.0, 0.0]
+
+
+def search(thresholds, start=bench.SEARCH_START, one_off=False):
+    fake = bench.ChannelBench.__new__(bench.ChannelBench)
+    made = []
+
+    def transient(code_a, code_b, current=0.0, max_step=bench.MAX_STEP):
+        made.append(FakeTransient(thresholds, {"a": code_a, "b": code_b}, current, one_off))
+        return made[-1]
+
+    fake.transient = transient
+    result, run = fake.search(start)
+    return result, run, made
+
+
+def test_search_gives_the_calibrator_codes_in_both_orders():
+    result, run, made = search({"a": linear(12), "b": linear(7)})
+    assert result == {"a": (21, 12, False), "b": (16, 7, False)}
+    assert run.code_at("a", 1.0) == 21 and run.code_at("b", 1.0) == 16
+    swapped, _, _ = search({"a": linear(7), "b": linear(12)})
+    assert swapped == {"a": (16, 7, False), "b": (21, 12, False)}
+    assert len(made) == 1
+
+
+def test_search_holds_after_a_one_off_trip_and_steps_on():
+    # every code step trips once, so each step costs a confirm that fails, as in the calibrator
+    result, _, _ = search({"a": linear(11), "b": linear(9)}, start=14, one_off=True)
+    assert result == {"a": (20, 11, False), "b": (18, 9, False)}
+
+
+def test_search_starts_higher_when_it_trips_at_once():
+    result, _, made = search({"a": linear(18), "b": linear(10)}, start=15)
+    assert result["a"] == (27, 18, False) and result["b"] == (19, 10, False)
+    assert [run.code_at("a", 0.0) for run in made] == [15, 23]
+
+
+def test_search_flags_a_trip_above_the_guard_bound():
+    result, _, made = search({"a": linear(25), "b": linear(10)}, start=15)
+    assert result["a"] == (31, 25, True)
+    assert [run.code_at("a", 0.0) for run in made] == [15, 23, 31]
+
+
+def ramp(thresholds, rising=True, lead=None, slope=2.0, start_mv=0.0):
+    run = FakeTransient({latch: (lambda code, value=value: value) for latch, value in thresholds.items()},
+                        {"a": 20, "b": 20}, start_mv * 1e-3 / 10e3)
+    return run.ramp("".join(sorted(thresholds)), 3, 10e3, slope, {"a": 1.5, "b": 1.5}, rising=rising, lead=lead)
+
+
+def test_ramp_reads_known_thresholds_within_its_slope_in_both_orders():
+    first = ramp({"a": 47.3, "b": 55.9}, lead=(30.0, 3))
+    second = ramp({"a": 55.9, "b": 47.3}, lead=(30.0, 3))
+    assert first.levels["a"] == pytest.approx(47.3, abs=1.0) and first.levels["b"] == pytest.approx(55.9, abs=1.0)
+    assert second.levels["a"] == pytest.approx(55.9, abs=1.0) and second.levels["b"] == pytest.approx(47.3, abs=1.0)
+    assert first.widths["a"] == pytest.approx(2.0, abs=0.01)
+    assert first.last > 3
+
+
+def test_ramp_falls_to_a_threshold_below_its_start():
+    found = ramp({"a": 21.0}, rising=False, start_mv=30.0, slope=0.5)
+    assert found.levels["a"] == pytest.approx(21.0, abs=0.25)
+    assert found.levels["a"] < 30.0
+
+
+def test_ramp_fails_past_its_start_or_without_a_change():
+    with pytest.raises(bench.NoTripPoint):
+        ramp({"a": 10.0}, start_mv=30.0)
+    with pytest.raises(bench.NoTripPoint):
+        ramp({"a": 500.0}, slope=1.0)
+
+
+def test_ramp_fails_when_a_latch_goes_back():
+    run = FakeTransient({"a": lambda code: 40.0, "b": lambda code: 40.0}, {"a": 20, "b": 20})
+    decide = run.decision
+    run.decision = lambda latch, n: decide(latch, n) and n % 2 == 0
+    with pytest.raises(SimulationError):
+        run.ramp("a", 3, 10e3, 4.0, {"a": 1.5})

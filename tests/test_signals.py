@@ -53,26 +53,6 @@ def test_average_of_a_known_waveform():
         signals.average(time, value, 2.0, 5.0)
 
 
-def test_trim_search_gives_the_calibrator_code():
-    trips = [code <= 12 for code in range(31, -1, -1)]
-    assert signals.trim_search(trips) == (20, 12, False)
-    assert signals.trim_search([False] * 32) == (8, None, True)
-    assert signals.trim_search([code <= 25 for code in range(31, -1, -1)]) == (31, 25, True)
-    assert signals.trim_search([code <= 23 for code in range(31, -1, -1)]) == (31, 23, False)
-    with pytest.raises(MeasurementError):
-        signals.trim_search([True] * 33)
-    with pytest.raises(MeasurementError):
-        signals.trim_search([])
-
-
-def test_trim_search_from_a_start_code():
-    assert signals.trim_search([code <= 13 for code in range(20, 4, -1)], 8, 20) == (21, 13, False)
-    assert signals.trim_search([code <= 2 for code in range(20, 4, -1)], 8, 20) == (None, None, False)
-    assert signals.trim_search([False] * 21, 8, 20) == (8, None, True)
-    with pytest.raises(MeasurementError):
-        signals.trim_search([False] * 22, 8, 20)
-
-
 def test_worst_in_both_orders():
     assert signals.worst({"a": 1.0, "b": 3.0}) == ("b", 3.0)
     assert signals.worst({"b": 3.0, "a": 1.0}) == ("b", 3.0)

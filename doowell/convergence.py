@@ -1,0 +1,42 @@
+"""Latch A's trip point under the benches' numerics against a reference run at tight numerics."""
+from .bench import STEADY, ChannelBench, report
+
+CODE = 20  # both latches, near their final codes at every corner
+COARSE = (50.0, 2.0)  # mV at the start and mV a cycle
+FINE_SLOPE_MV = 0.25
+REFERENCE_RELTOL = 1e-5
+REFERENCE_STEP = 10e-12
+
+
+def trip_point(bench, resistance, start_mv, slope_mv, max_step=None):
+    """Trip point of latch A in mV on a ramp from a level held steady for four decisions.
+
+    The ramp rises when the fourth decision is quiet and falls when it trips.
+    """
+    options = {} if max_step is None else {"max_step": max_step}
+    run = bench.transient(CODE, CODE, start_mv * 1e-3 / resistance, **options)
+    offsets = {"a": 1e3 * run.well("a", STEADY) - start_mv}
+    rising = not run.decision("a", STEADY)
+    return run.ramp("a", STEADY, resistance, slope_mv, offsets, rising=rising).levels["a"]
+
+
+def main():
+    bench = ChannelBench("convergence", saves=("tripa", "tripb", "well"))
+    resistance = bench.well_resistance()
+    coarse = trip_point(bench, resistance, *COARSE)
+    fine = trip_point(bench, resistance, coarse, FINE_SLOPE_MV)
+    bench.session.command(f"option reltol={REFERENCE_RELTOL:g}")
+    reference = trip_point(bench, resistance, fine, FINE_SLOPE_MV, REFERENCE_STEP)
+    report({
+        "reference_error_mv": abs(fine - reference),
+        "trip_mv": fine,
+        "reference_trip_mv": reference,
+        "coarse_trip_mv": coarse,
+    }, [f"latch A at code {CODE} with latch B at code {CODE}, no mismatch, extracted core, read on ramps of "
+        f"{FINE_SLOPE_MV:g} mV a cycle after four decisions at a steady level",
+        f"reference: reltol {REFERENCE_RELTOL:g} and a largest step of {REFERENCE_STEP * 1e12:g} ps; the benches: "
+        "gear, reltol 1e-3, trtol 1, a largest step of 0.25 ns, KLU and bypass"])
+
+
+if __name__ == "__main__":
+    main()
