@@ -158,20 +158,24 @@ def design(sizes):
             nmos(f"MNBITB{bit}", bitb, hold, "VSS", 0.42, 0.15, 1, "minimum; the kick pulls the gates down, not up"),
         ]))
 
-    def nand(name, out, first, second):
+    def nand(name, out, top, bottom, bottom_reason="doubled for the stack"):
         stack = f"STACK_{name}"
-        return [pmos(f"MPA_{name}", out, first, "VDD", 0.84, 0.35, 1, "long channel for leakage"),
-                pmos(f"MPB_{name}", out, second, "VDD", 0.84, 0.35, 1, "long channel for leakage"),
-                nmos(f"MNA_{name}", out, first, stack, 0.84, 0.15, 1, "doubled for the stack"),
-                nmos(f"MNB_{name}", stack, second, "VSS", 0.84, 0.15, 1, "doubled for the stack")]
+        return [pmos(f"MPA_{name}", out, top, "VDD", 0.84, 0.35, 1, "long channel for leakage"),
+                pmos(f"MPB_{name}", out, bottom, "VDD", 0.84, 0.35, 1, "long channel for leakage"),
+                nmos(f"MNA_{name}", out, top, stack, 0.84, 0.15, 1, "doubled for the stack"),
+                nmos(f"MNB_{name}", stack, bottom, "VSS", 0.84, 0.15, 1, bottom_reason)]
 
     # OUTPUT LATCH
+    output_reason = "on VSS, so its gate load does not depend on the latch's state"
     sections.append(Section("OUTPUT LATCH", [
-        *nand("SET", "TRIPQ", "OUTW", "TRIPB"),
-        *nand("RESET", "TRIPB", "OUTR", "TRIPQ"),
+        *nand("SET", "TRIPQ", "TRIPB", "OUTW", output_reason),
+        *nand("RESET", "TRIPB", "TRIPQ", "OUTR", output_reason),
         pmos("MP_TRIP", "TRIP", "TRIPB", "VDD", 0.84, 0.35, 1, "long channel for leakage"),
         nmos("MN_TRIP", "TRIP", "TRIPB", "VSS", 0.42, 0.15, 1, "drives the trip load"),
-    ], ["A NAND set-reset pair holds the decision through reset, when both outputs are high."]))
+    ], ["A NAND set-reset pair holds the decision through reset, when both outputs are high.",
+        "OUTW and OUTR drive the bottom NMOS of their stacks and TRIPB and TRIPQ the top ones. A high output's NMOS",
+        "then has drain and source at VSS in either state, so each output sees the same load whichever decision is held.",
+        "On the top device the output that won last was the lighter one, which gave the drawn core hysteresis."]))
 
     # VALID
     sections.append(Section("VALID", [
@@ -180,7 +184,8 @@ def design(sizes):
         nmos("MN_VALIDB", "VALIDB", "DONE", "VSS", 0.42, 0.15, 1, "minimum"),
         pmos("MP_VALID", "VALID", "VALIDB", "VDD", 0.84, 0.35, 1, "long channel for leakage"),
         nmos("MN_VALID", "VALID", "VALIDB", "VSS", 0.42, 0.15, 1, "drives the other latch's TAKE"),
-    ], ["Each output sees one gate of the set-reset pair and one of this gate, so both load alike."]))
+    ], ["Each output drives one PMOS and one NMOS here, OUTW the top NMOS and OUTR the bottom one. Both outputs are",
+        "high at the start of every decision, so this gate is then in the same state whatever the last decision was."]))
 
     logic_wires = [("TAKEB", "5f"), ("TRIPQ", "2f"), ("TRIPB", "2f"), ("DONE", "2f"), ("VALIDB", "2f")]
     logic_wires += [(f"{net}[{bit}]", "2f") for bit in range(BITS) for net in ("HOLD", "HOLDB")]
