@@ -17,18 +17,21 @@ CLEAR_TIME = FIRST_EDGE + 1.5 * PERIOD + 3.5e-9  # CLR falls after both latches 
 GUARD = 9
 DISCARDS = 2  # reads after the operating point that the search ignores
 STEADY = 3  # index of the fourth decision, the first that is read as steady operation
-SEARCH_START = 15  # about five codes above the balance; a trip at once restarts the search higher
+SEARCH_START = 13  # about three codes above the balance; a trip at once restarts the search higher
 RESTART_CODES = 8
 SEARCH_READS_MAX = 48
 READ_DELAY = 0.24 * PERIOD  # TRIP is read this long after its latch's edge
 EDGE = 50e-12
 CODE_DELAY = 0.3e-9  # code changes this long after the clock edge, as from the calibrator's flops
 MAX_STEP = 0.25e-9  # longer steps let a decided latch flip to its other state between events
-LONGEST = 200 * PERIOD  # a read-by-read transient stops at its reads, well before this
+LONGEST = 400 * PERIOD  # a read-by-read transient stops at its reads, well before this
 SETTLE_DECISIONS = 3  # a code step alone can trip a latch on the decision that follows it
 CONFIRMS = 1  # decisions that must repeat a change on a ramp
 RAMP_CYCLES = 64
+MAX_BAND_MV = 1.0  # widest band of mixed decisions on a ramp before the reading fails
+PWL_POINTS = 12  # pairs in every source that a read-by-read transient changes
 WELL_LEAD = 0.1e-9
+SEGMENT_LEAD = 0.5e-9  # a change of the well current starts this long after the time reached
 FORCE_LEAD = 14e-9  # a forcing pulse starts this long before latch A's edge, in its reset phase
 FORCE_WIDTH = 1e-9
 FORCE_CURRENT = 100e-6  # the well is read this long before a latch's edge, ahead of its kick
@@ -63,12 +66,39 @@ def decision_edge(latch, n):
     return {"a": rising_edge, "b": falling_edge}[latch](n)
 
 
+def decision_after(latch, time):
+    """Index of a latch's first decision whose edge comes after a time."""
+    n = 0
+    while decision_edge(latch, n) <= time:
+        n += 1
+    return n
+
+
 def code_time(latch, decision):
     """When a latch's code changes after a read, as from the calibrator's flops.
 
     Latch A is read at the falling edge after its decision and latch B at the next rising edge.
     """
     return {"a": falling_edge, "b": lambda n: rising_edge(n + 1)}[latch](decision) + CODE_DELAY
+
+
+def held_points(value):
+    """Points past any run that pad a PWL source to its fixed length, holding a value."""
+    return [(1.0 + 1e-3 * index, value) for index in range(PWL_POINTS)]
+
+
+def pwl_values(points, reached):
+    """A PWL source's values from its points, without those wholly behind the time reached.
+
+    Every alter writes the same number of values, the length that the deck declares.
+    """
+    kept = [point for point in points if point[0] > reached]
+    behind = [point for point in points if point[0] <= reached]
+    kept = behind[-1:] + kept
+    if len(kept) > PWL_POINTS:
+        raise SimulationError(f"{len(kept)} PWL points ahead, more than {PWL_POINTS}")
+    padded = kept + held_points(kept[-1][1])[:PWL_POINTS - len(kept)]
+    return [float(value) for point in padded for value in point]
 
 
 def code_levels(code):
@@ -94,14 +124,16 @@ def deck_text(env, title, saves, solver="klu"):
         "* A source on no circuit node marks the strike's edges, so that a short strike is never stepped over.",
         "Vmark MARK 0 PULSE(0 1 1u 1n 1n 10n 1)",
         "Xsink IBIAS VDDF 0 biassink",
+        "* The well current of read-by-read transients, beside the well model's own sources.",
+        "Iadapt VDDF xwell.pw PWL(" + " ".join(f"{time:g} 0" for time, _ in held_points(0.0)) + ")",
         "* Current pulses into latch A's output latch force its previous decision (hysteresis reads).",
-        "Iforcetrip xch.xsa.xlogic.tripb 0 PWL(0 0 1 0)",
-        "Iforcequiet xch.xsa.xlogic.tripq 0 PWL(0 0 1 0)",
+        "Iforcetrip xch.xsa.xlogic.tripb 0 PWL(" + " ".join(f"{time:g} 0" for time, _ in held_points(0.0)) + ")",
+        "Iforcequiet xch.xsa.xlogic.tripq 0 PWL(" + " ".join(f"{time:g} 0" for time, _ in held_points(0.0)) + ")",
     ]
     for latch in "ab":
         for bit in range(5):
             name = f"{latch}{bit}"
-            lines.append(f"Vt{name} T{name}S 0 PWL(0 {{vdd}} 1 {{vdd}})")
+            lines.append(f"Vt{name} T{name}S 0 PWL(" + " ".join(f"{time:g} {{vdd}}" for time, _ in held_points(0.0)) + ")")
             lines.append(f"Xt{name} T{name}S TRIM{latch.upper()}{bit} VDDF 0 driver")
     lines += [
         "Xch VDD 0 WELL IBIAS EN CLK TRIMA4 TRIMA3 TRIMA2 TRIMA1 TRIMA0 TRIMB4 TRIMB3 TRIMB2 TRIMB1 TRIMB0 CLR TRIPA TRIPB ALARM channel",
@@ -246,6 +278,7 @@ class ChannelBench:
 class Crossings(NamedTuple):
     levels: dict  # mV, the mean of the levels read on either side of each latch's change
     widths: dict  # mV, the distance between those levels
+    bands: dict  # mV, from the first change to the last, zero for a latch that never went back
     last: int  # index of the last decision read
 
 
@@ -273,15 +306,14 @@ class Transient:
             self._write_bits(latch)
         self._write_current()
         for source in ("iforcetrip", "iforcequiet"):
-            bench.alter(f"{source}[pwl]", [0, 0, 1, 0])
+            bench.alter(f"{source}[pwl]", pwl_values([[0.0, 0.0]], 0.0))
 
     def _write_bits(self, latch):
         for bit, points in enumerate(self.bits[latch]):
-            self.bench.alter(f"vt{latch}{bit}[pwl]", [value for point in points + [[1.0, points[-1][1]]] for value in point])
+            self.bench.alter(f"vt{latch}{bit}[pwl]", pwl_values(points, self.reached))
 
     def _write_current(self):
-        points = self.current + [[1.0, self.current[-1][1]]]
-        self.bench.alter("i.xwell.iramp[pwl]", [value for point in points for value in point])
+        self.bench.alter("iadapt[pwl]", pwl_values(self.current, self.reached))
 
     def _ahead(self, at):
         if at <= self.reached:
@@ -313,16 +345,14 @@ class Transient:
             raise SimulationError("well current points out of time order")
         self._write_current()
 
-    def force(self, trip, decisions):
-        """Latch A's output latch forced to a trip or a quiet decision before each of the decisions."""
+    def force(self, trip, decision):
+        """Latch A's output latch forced to a trip or a quiet decision before one of its decisions."""
         source = "iforcetrip" if trip else "iforcequiet"
-        points = [[0.0, 0.0]]
-        for n in decisions:
-            start = decision_edge("a", n) - FORCE_LEAD
-            self._ahead(start)
-            points += [[start, 0.0], [start + EDGE, FORCE_CURRENT], [start + FORCE_WIDTH, FORCE_CURRENT],
-                       [start + FORCE_WIDTH + EDGE, 0.0]]
-        self.bench.alter(f"{source}[pwl]", [value for point in points + [[1.0, 0.0]] for value in point])
+        start = decision_edge("a", decision) - FORCE_LEAD
+        self._ahead(start)
+        points = [[0.0, 0.0], [start, 0.0], [start + EDGE, FORCE_CURRENT], [start + FORCE_WIDTH, FORCE_CURRENT],
+                  [start + FORCE_WIDTH + EDGE, 0.0]]
+        self.bench.alter(f"{source}[pwl]", pwl_values(points, self.reached))
 
     def advance(self, until):
         if until <= self.reached:
@@ -366,7 +396,7 @@ class Transient:
 
     def move_current(self, level_mv, by, resistance):
         """Well current taken linearly from its present value to a level in mV, reached at time by."""
-        start = self.reached + 0.1e-9
+        start = self.reached + SEGMENT_LEAD
         self.set_current(start, [(by - start, level_mv * 1e-3 / resistance)])
 
     def next_decision(self, latch):
@@ -379,26 +409,25 @@ class Transient:
     def first_steady(self, latch, settle=SETTLE_DECISIONS):
         """Index of a latch's first decision that is the settle-th after the last code change of
         either latch, and still ahead of the time reached."""
-        n = 0
-        while decision_edge(latch, n) < max(self.changed.values()):
-            n += 1
-        return max(n + settle - 1, self.next_decision(latch))
+        return max(decision_after(latch, max(self.changed.values())) + settle - 1, self.next_decision(latch))
 
     def offsets(self, latches, n):
         """Well voltage in mV before decision n of each latch, with the current steady since then."""
         return {latch: 1e3 * self.well(latch, n) for latch in latches}
 
-    def ramp(self, latches, first, resistance, slope_mv, offsets, rising=True, lead=None, cycles=RAMP_CYCLES):
+    def ramp(self, latches, first, resistance, slope_mv, offsets, rising=True, lead=None, cycles=RAMP_CYCLES,
+             force=None):
         """Well levels in mV at which latches change their decision on a slow ramp of the well current.
 
         The current ramps by slope_mv a cycle from its present value, after a faster lead of
         (mV, cycles) if one is given. Each latch's level at a decision is the well voltage before its
         edge less its offset, the same reading with the current steady. A latch must start quiet on
-        a rising ramp and tripped on a falling one, and keep its new decision for CONFIRMS more
-        decisions.
+        a rising ramp and tripped on a falling one, and its change counts once it holds for CONFIRMS
+        more decisions. With force, latch A's output latch is forced to a trip (True) or a quiet
+        decision (False) before each of its decisions after the first.
         """
         sign = 1.0 if rising else -1.0
-        start = self.reached + 0.1e-9
+        start = self.reached + SEGMENT_LEAD
         times, values = np.array(self.current).T
         current = float(np.interp(start, times, values))
         points, delay = [], 0.0
@@ -411,41 +440,48 @@ class Transient:
         self.set_current(start, points)
 
         levels = {latch: [] for latch in latches}
-        change = {}
+        flips = {latch: [] for latch in latches}
+
+        def done(latch):
+            return len(flips[latch]) > CONFIRMS and all(flips[latch][-CONFIRMS - 1:])
+
         n = first
-        while len(change) < len(latches):
+        while not all(done(latch) for latch in latches):
             if n > first + cycles + (lead[1] if lead else 0):
-                raise NoTripPoint(f"latch {', '.join(sorted(set(latches) - set(change)))} kept its decision over the ramp")
+                raise NoTripPoint(f"latch {', '.join(latch for latch in latches if not done(latch))} "
+                                  "kept its decision over the ramp")
             for latch in latches:
-                if latch in change and len(levels[latch]) > change[latch] + CONFIRMS:
+                if done(latch):
                     continue
                 level = 1e3 * self.well(latch, n) - offsets[latch]
                 flipped = self.decision(latch, n) == rising
-                if latch not in change:
-                    if flipped and not levels[latch]:
-                        raise NoTripPoint(f"latch {latch} decided past the ramp's start at {level:.2f} mV")
-                    if flipped:
-                        change[latch] = len(levels[latch])
-                elif not flipped:
-                    raise SimulationError(f"latch {latch} went back at {level:.2f} mV after changing at "
-                                          f"{levels[latch][change[latch]]:.2f} mV on the ramp")
+                if force is not None and latch == "a":
+                    self.force(force, n + 1)
+                if flipped and not levels[latch]:
+                    raise NoTripPoint(f"latch {latch} decided past the ramp's start at {level:.2f} mV")
                 levels[latch].append(level)
+                flips[latch].append(flipped)
             n += 1
-        while any(len(levels[latch]) <= change[latch] + CONFIRMS for latch in latches):
-            for latch in latches:
-                if len(levels[latch]) <= change[latch] + CONFIRMS:
-                    level = 1e3 * self.well(latch, n) - offsets[latch]
-                    if (self.decision(latch, n) == rising) is False:
-                        raise SimulationError(f"latch {latch} went back at {level:.2f} mV on the ramp")
-                    levels[latch].append(level)
-            n += 1
-        sides = {latch: (levels[latch][change[latch] - 1], levels[latch][change[latch]]) for latch in latches}
-        return Crossings({latch: 0.5 * sum(pair) for latch, pair in sides.items()},
-                         {latch: abs(pair[1] - pair[0]) for latch, pair in sides.items()}, n - 1)
+
+        # A latch that flips back and forth near its trip point counts from its last change; the
+        # band of mixed decisions before it must stay narrow.
+        middle, width, band = {}, {}, {}
+        for latch in latches:
+            change = len(flips[latch]) - CONFIRMS - 1
+            while flips[latch][change - 1]:
+                change -= 1
+            earliest = flips[latch].index(True)
+            band[latch] = abs(levels[latch][change] - levels[latch][earliest])
+            if band[latch] > MAX_BAND_MV:
+                raise SimulationError(f"latch {latch} went back and forth from {levels[latch][earliest]:.2f} "
+                                      f"to {levels[latch][change]:.2f} mV on the ramp")
+            middle[latch] = 0.5 * (levels[latch][change - 1] + levels[latch][change])
+            width[latch] = abs(levels[latch][change] - levels[latch][change - 1])
+        return Crossings(middle, width, band, n - 1)
 
     def hold_current(self):
         """Holds the well current at its present value from just after the time reached."""
-        start = self.reached + 0.1e-9
+        start = self.reached + SEGMENT_LEAD
         times, values = np.array(self.current).T
         self.set_current(start, [(EDGE, float(np.interp(start, times, values)))])
 

@@ -17,21 +17,24 @@ def trip_point(bench, resistance, start_mv, slope_mv, max_step=None):
     run = bench.transient(CODE, CODE, start_mv * 1e-3 / resistance, **options)
     offsets = {"a": 1e3 * run.well("a", STEADY) - start_mv}
     rising = not run.decision("a", STEADY)
-    return run.ramp("a", STEADY, resistance, slope_mv, offsets, rising=rising).levels["a"]
+    reading = run.ramp("a", STEADY, resistance, slope_mv, offsets, rising=rising)
+    return reading.levels["a"], reading.bands["a"]
 
 
 def main():
     bench = ChannelBench("convergence", saves=("tripa", "tripb", "well"))
     resistance = bench.well_resistance()
-    coarse = trip_point(bench, resistance, *COARSE)
-    fine = trip_point(bench, resistance, coarse, FINE_SLOPE_MV)
+    coarse, _ = trip_point(bench, resistance, *COARSE)
+    fine, band = trip_point(bench, resistance, coarse, FINE_SLOPE_MV)
     bench.session.command(f"option reltol={REFERENCE_RELTOL:g}")
-    reference = trip_point(bench, resistance, fine, FINE_SLOPE_MV, REFERENCE_STEP)
+    reference, reference_band = trip_point(bench, resistance, fine, FINE_SLOPE_MV, REFERENCE_STEP)
     report({
         "reference_error_mv": abs(fine - reference),
         "trip_mv": fine,
         "reference_trip_mv": reference,
         "coarse_trip_mv": coarse,
+        "band_mv": band,
+        "reference_band_mv": reference_band,
     }, [f"latch A at code {CODE} with latch B at code {CODE}, no mismatch, extracted core, read on ramps of "
         f"{FINE_SLOPE_MV:g} mV a cycle after four decisions at a steady level",
         f"reference: reltol {REFERENCE_RELTOL:g} and a largest step of {REFERENCE_STEP * 1e12:g} ps; the benches: "

@@ -1,33 +1,43 @@
 """Trip point of latch A over the codes that the guard figures need, with latch B at its final code beside it."""
 from . import signals
-from .bench import GUARD, PERIOD, ChannelBench, decision_edge, report
+from .bench import GUARD, PERIOD, SETTLE_DECISIONS, ChannelBench, decision_after, decision_edge, report
 
 DESIGN_LSB_MV = 6.4
 SPAN = 6  # trip codes c0 - 6 to c0 + 6 for the guard's slope
 WINDOW = 2  # codes each side of a guard slope's least-squares fit
 SWEEP_SLOPE_MV = 1.0  # a cycle, so each trip point is read within 1 mV
 FINE_SLOPE_MV = 0.25
-MARGIN_MV = 1.0  # below the predicted trip point where a code's ramp starts
+NEIGHBOUR_SLOPE_MV = 0.5
+MARGIN_CYCLES = 1.5  # of its ramp below the predicted trip point where a code's ramp starts
+EARLY_MARGIN_MV = 1.0
 
 
-def crossing(run, resistance, offsets, code_a, code_b, predicted_mv, slope_mv, force=None):
+def crossing(run, resistance, offsets, code_a, code_b, predicted_mv, slope_mv, force=None, early=None):
     """Trip point of latch A in mV at one pair of codes, read on a ramp that starts just below the prediction.
 
     With force, latch A's output latch is forced to a trip (True) or a quiet decision (False)
-    before each decision that the ramp reads.
+    before each decision that the ramp reads. With early, a list, the decisions between a code
+    change and the first steady read that tripped below the trip point are counted by their place
+    after the change.
     """
+    changed = False
     for latch, code in (("a", code_a), ("b", code_b)):
         if run.codes[latch] != code:
             run.set_code(latch, code, run.next_code_time(latch))
-    first = run.first_steady("a")
-    run.move_current(predicted_mv - MARGIN_MV, decision_edge("a", first) - PERIOD, resistance)
+            changed = True
+    first = max(run.first_steady("a"), run.next_decision("a") + 2)
+    run.move_current(predicted_mv - MARGIN_CYCLES * slope_mv, decision_edge("a", first) - PERIOD, resistance)
     if force is not None:
-        run.force(force, range(first, first + 64))
+        run.force(force, first)
     rising = not run.decision("a", first)
-    result = run.ramp("a", first, resistance, slope_mv, offsets, rising=rising)
-    if force is not None:
-        run.force(force, [])
-    return result.levels["a"]
+    trip = run.ramp("a", first, resistance, slope_mv, offsets, rising=rising, force=force).levels["a"]
+    if early is not None and changed:
+        after = decision_after("a", max(run.changed.values()))
+        for n in range(after, first):
+            level = 1e3 * run.well("a", n) - offsets["a"]
+            if run.decision("a", n) and level < trip - EARLY_MARGIN_MV:
+                early[n - after] += 1
+    return trip
 
 
 def main():
@@ -45,9 +55,10 @@ def main():
     low = max(0, balance - SPAN - WINDOW)
     high = min(31, balance + SPAN + WINDOW + GUARD)
     offsets_mv = {}
+    early = [0] * SETTLE_DECISIONS
     predicted, step = -(balance - low + 0.5) * DESIGN_LSB_MV, DESIGN_LSB_MV
     for code in range(low, high + 1):
-        offsets_mv[code] = crossing(run, resistance, offsets, code, code_b, predicted, SWEEP_SLOPE_MV)
+        offsets_mv[code] = crossing(run, resistance, offsets, code, code_b, predicted, SWEEP_SLOPE_MV, early=early)
         if code - 1 in offsets_mv:
             step = offsets_mv[code] - offsets_mv[code - 1]
         predicted = offsets_mv[code] + step
@@ -58,8 +69,8 @@ def main():
     # OTHER LATCH'S CODE AND FORCED HISTORY
     # Read at latch A's final code; a forced trip before each decision shows any memory of the last one.
     final = min(balance + GUARD, 31)
-    quiet = crossing(run, resistance, offsets, final, 0, offsets_mv[final], FINE_SLOPE_MV)
-    busy = crossing(run, resistance, offsets, final, 31, quiet, FINE_SLOPE_MV)
+    quiet = crossing(run, resistance, offsets, final, 0, offsets_mv[final], NEIGHBOUR_SLOPE_MV)
+    busy = crossing(run, resistance, offsets, final, 31, quiet, NEIGHBOUR_SLOPE_MV)
     after_quiet = crossing(run, resistance, offsets, final, code_b, offsets_mv[final], FINE_SLOPE_MV, force=False)
     after_trip = crossing(run, resistance, offsets, final, code_b, after_quiet, FINE_SLOPE_MV, force=True)
 
@@ -81,6 +92,8 @@ def main():
         "trip_after_quiet_mv": after_quiet,
         "trip_after_trip_mv": after_trip,
         "cycles": run.reached / PERIOD,
+        "early_trips_first": early[0],
+        "early_trips_second": early[1],
     }
     result.update({f"offset_{code:02d}_mv": value for code, value in sorted(offsets_mv.items())})
     report(result, [

@@ -1,9 +1,9 @@
 """Well-referred threshold of both latches after the trim search, and at the fixed design code."""
-from .bench import PERIOD, ChannelBench, code_time, report
+from .bench import PERIOD, ChannelBench, report
 
 UNTRIMMED_CODE = 20  # final code of both latches at the typical corner
 SLOPE_MV = 2.0  # a cycle on the ramp, so each latch reads a level every 2 mV
-LEAD = (40.0, 4)  # mV and cycles of the faster ramp from zero, over the code change
+LEAD = (44.0, 4)  # mV and cycles of the faster ramp from zero, over the code change
 UNTRIMMED_SLOPE_MV = 6.0  # sigma_before_trim is only reported
 
 
@@ -17,23 +17,29 @@ def main():
     # The well's offset is read at each latch's last search read, with no current since the start.
     offsets = {latch: run.offsets(latch, run.last_read[latch])[latch] for latch in "ab"}
     settled = max(run.first_steady(latch) for latch in "ab")
-    trimmed, widths, last = run.ramp("ab", settled, resistance, SLOPE_MV, offsets, lead=LEAD)
+    reading = run.ramp("ab", settled, resistance, SLOPE_MV, offsets, lead=LEAD)
+    trimmed, last = reading.levels, reading.last
 
     # A latch that changed during the faster lead is read again on a slow falling ramp.
-    coarse = "".join(latch for latch in "ab" if widths[latch] > 1.5 * SLOPE_MV)
+    coarse = "".join(latch for latch in "ab" if reading.widths[latch] > 1.5 * SLOPE_MV)
     if coarse:
         run.hold_current()
-        levels, widths, last = run.ramp(coarse, last + 1, resistance, SLOPE_MV, offsets, rising=False)
-        trimmed.update(levels)
+        again = run.ramp(coarse, last + 1, resistance, SLOPE_MV, offsets, rising=False)
+        trimmed.update(again.levels)
+        last = again.last
 
     # LATCH A AT THE FIXED CODE
     # The ramp turns at the level reached, down when latch A still trips at the fixed code.
-    run.hold_current()
-    for latch in "ab":
-        run.set_code(latch, UNTRIMMED_CODE, code_time(latch, last + 1))
-    first = run.first_steady("a")
-    rising = not run.decision("a", first)
-    untrimmed = run.ramp("a", first, resistance, UNTRIMMED_SLOPE_MV, offsets, rising=rising).levels
+    if code_a == UNTRIMMED_CODE and code_b == UNTRIMMED_CODE:
+        untrimmed = trimmed
+    else:
+        run.hold_current()
+        for latch in "ab":
+            if run.codes[latch] != UNTRIMMED_CODE:
+                run.set_code(latch, UNTRIMMED_CODE, run.next_code_time(latch))
+        first = run.first_steady("a")
+        rising = not run.decision("a", first)
+        untrimmed = run.ramp("a", first, resistance, UNTRIMMED_SLOPE_MV, offsets, rising=rising).levels
 
     trips = [-1 if trip is None else trip for trip in (trip_a, trip_b)]
     report({

@@ -194,8 +194,21 @@ def test_current_changes_hold_the_present_value_and_drop_later_points():
     run.set_current(10e-9, [(10e-9, 2e-6)])
     run.set_current(15e-9, [(5e-9, 0.0)])
     assert run.current == [[0.0, 0.0], [10e-9, 0.0], [15e-9, pytest.approx(1e-6)], [20e-9, 0.0]]
-    written = run.bench.sources["i.xwell.iramp[pwl]"]
-    assert written[-2:] == [1.0, 0.0]
+    written = run.bench.sources["iadapt[pwl]"]
+    assert len(written) == 2 * bench.PWL_POINTS
+    assert written[:8] == [0.0, 0.0, 10e-9, 0.0, 15e-9, pytest.approx(1e-6), 20e-9, 0.0]
+    assert written[-1] == 0.0 and written[-2] > 1.0
+
+
+def test_pwl_values_drop_the_points_behind_and_keep_their_length():
+    points = [[0.0, 0.0], [10e-9, 1.0], [20e-9, 2.0], [30e-9, 3.0]]
+    values = bench.pwl_values(points, 25e-9)
+    assert values[:4] == [20e-9, 2.0, 30e-9, 3.0]
+    assert len(values) == 2 * bench.PWL_POINTS and values[-1] == 3.0
+    times = values[::2]
+    assert all(later > earlier for earlier, later in zip(times, times[1:]))
+    with pytest.raises(SimulationError):
+        bench.pwl_values([[index * 1e-9, 0.0] for index in range(bench.PWL_POINTS + 2)], 0.0)
 
 
 def search(thresholds, start=bench.SEARCH_START, one_off=False):
@@ -266,9 +279,28 @@ def test_ramp_fails_past_its_start_or_without_a_change():
         ramp({"a": 500.0}, slope=1.0)
 
 
-def test_ramp_fails_when_a_latch_goes_back():
+def test_ramp_fails_when_a_latch_goes_back_over_a_wide_band():
     run = FakeTransient({"a": lambda code: 40.0, "b": lambda code: 40.0}, {"a": 20, "b": 20})
     decide = run.decision
     run.decision = lambda latch, n: decide(latch, n) and n % 2 == 0
     with pytest.raises(SimulationError):
         run.ramp("a", 3, 10e3, 4.0, {"a": 1.5})
+
+
+def test_ramp_counts_a_narrow_band_from_its_last_change():
+    run = FakeTransient({"a": lambda code: 40.0, "b": lambda code: 40.0}, {"a": 20, "b": 20}, 38.0e-3 / 10e3)
+    decide = run.decision
+    stray = []
+
+    def decision(latch, n):
+        # one stray trip about half a millivolt below the trip point
+        if not stray and 1e3 * run.well(latch, n) - 1.5 > 39.5:
+            stray.append(1e3 * run.well(latch, n) - 1.5)
+            return True
+        return decide(latch, n)
+
+    run.decision = decision
+    found = run.ramp("a", 3, 10e3, 0.25, {"a": 1.5})
+    assert found.levels["a"] == pytest.approx(40.0, abs=0.13)
+    assert found.bands["a"] == pytest.approx(40.0 - stray[0], abs=0.26)
+    assert 0.25 < found.bands["a"] < 0.8
