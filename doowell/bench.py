@@ -183,12 +183,14 @@ class ChannelBench:
         self.alter("i.xwell.iramp[pwl]", [0, current, 1e-9, current, 2e-9, current])
         self.alter("i.xwell.istrike[exp]", [0, strike, start, width / 20, start + width, width / 20])
         self.alter("vmark[pulse]", [0, 1, start, width / 20, width / 20, width, 1])
+        for source in ("iadapt", "iforcetrip", "iforcequiet"):
+            self.alter(f"{source}[pwl]", pwl_values([[0.0, 0.0]], 0.0))
 
     def set_codes(self, code_a, code_b):
         """Both codes held from the operating point, for the runs that follow."""
         for latch, code in (("a", code_a), ("b", code_b)):
             for bit, level in enumerate(code_levels(code)):
-                self.alter(f"vt{latch}{bit}[pwl]", [0, level * self.vdd, 1, level * self.vdd])
+                self.alter(f"vt{latch}{bit}[pwl]", pwl_values([[0.0, level * self.vdd]], 0.0))
 
     def reads(self, time, latch, first, count):
         """Decisions of one latch, read after each of its edges."""
@@ -305,8 +307,6 @@ class Transient:
         for latch in codes:
             self._write_bits(latch)
         self._write_current()
-        for source in ("iforcetrip", "iforcequiet"):
-            bench.alter(f"{source}[pwl]", pwl_values([[0.0, 0.0]], 0.0))
 
     def _write_bits(self, latch):
         for bit, points in enumerate(self.bits[latch]):

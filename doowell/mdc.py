@@ -134,7 +134,7 @@ def main():
     width = results.spice_number(args.width)
     picosecond = width < 1e-9
     bench = ChannelBench("picosecond" if picosecond else "mdc", saves=("tripa", "tripb", "alarm", "well"))
-    search = bench.search()
+    search, _ = bench.search()
     bench.set_codes(search["a"][0], search["b"][0])
     # the 100 ps row is a stretch row, so its sweep climbs one step and resolves 0.015 pC
     sweep = PhaseSweep(bench, width, 6e-3, 1, 1 / 40) if picosecond else PhaseSweep(bench, width, 80e-6)

@@ -8,7 +8,7 @@ WINDOW = 2  # codes each side of a guard slope's least-squares fit
 SWEEP_SLOPE_MV = 1.0  # a cycle, so each trip point is read within 1 mV
 FINE_SLOPE_MV = 0.25
 NEIGHBOUR_SLOPE_MV = 0.5
-MARGIN_CYCLES = 1.5  # of its ramp below the predicted trip point where a code's ramp starts
+MARGIN_CYCLES = 1.0  # of its ramp below the predicted trip point where a code's ramp starts
 EARLY_MARGIN_MV = 1.0
 
 
