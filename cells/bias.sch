@@ -28,51 +28,60 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 300 460 0 0 {name=RB1 L=18 model=res_high_
 C {devices/lab_pin.sym} 280 460 0 1 {name=l9 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 300 430 0 0 {name=l10 sig_type=std_logic lab=VBPC}
 C {devices/lab_pin.sym} 300 490 0 0 {name=l11 sig_type=std_logic lab=drop1}
-T {0.15 V at 2u, trims the headroom of MB1} 260 505 0 0 0.15 0.15 {}
+T {seven segments, each 38 mV at 2u (tt) and 35 to 40 mV over corners} 260 505 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 560 460 0 0 {name=RB2 L=18 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 540 460 0 1 {name=l12 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 560 430 0 0 {name=l13 sig_type=std_logic lab=drop1}
 C {devices/lab_pin.sym} 560 490 0 0 {name=l14 sig_type=std_logic lab=drop2}
-T {0.15 V at 2u, trims the headroom of MB1} 520 505 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 820 460 0 0 {name=RB3 L=18 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 800 460 0 1 {name=l15 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 820 430 0 0 {name=l16 sig_type=std_logic lab=drop2}
 C {devices/lab_pin.sym} 820 490 0 0 {name=l17 sig_type=std_logic lab=drop3}
-T {0.15 V at 2u, trims the headroom of MB1} 780 505 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1080 460 0 0 {name=RB4 L=18 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1060 460 0 1 {name=l18 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1080 430 0 0 {name=l19 sig_type=std_logic lab=drop3}
-C {devices/lab_pin.sym} 1080 490 0 0 {name=l20 sig_type=std_logic lab=VBP}
-T {0.15 V at 2u, trims the headroom of MB1} 1040 505 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 1080 490 0 0 {name=l20 sig_type=std_logic lab=drop4}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1340 460 0 0 {name=RB5 L=18 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1320 460 0 1 {name=l21 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1340 430 0 0 {name=l22 sig_type=std_logic lab=drop4}
+C {devices/lab_pin.sym} 1340 490 0 0 {name=l23 sig_type=std_logic lab=drop5}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1600 460 0 0 {name=RB6 L=18 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1580 460 0 1 {name=l24 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1600 430 0 0 {name=l25 sig_type=std_logic lab=drop5}
+C {devices/lab_pin.sym} 1600 490 0 0 {name=l26 sig_type=std_logic lab=drop6}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1860 460 0 0 {name=RB7 L=18 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1840 460 0 1 {name=l27 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1860 430 0 0 {name=l28 sig_type=std_logic lab=drop6}
+C {devices/lab_pin.sym} 1860 490 0 0 {name=l29 sig_type=std_logic lab=VBP}
 T {POWER DOWN} 300 630 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 680 0 0 {name=MEN L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 320 650 0 0 {name=l21 sig_type=std_logic lab=VBP}
-C {devices/lab_pin.sym} 280 680 0 1 {name=l22 sig_type=std_logic lab=EN}
-C {devices/lab_pin.sym} 320 710 0 0 {name=l23 sig_type=std_logic lab=IBIAS}
-C {devices/lab_pin.sym} 320 680 0 0 {name=l24 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 320 650 0 0 {name=l30 sig_type=std_logic lab=VBP}
+C {devices/lab_pin.sym} 280 680 0 1 {name=l31 sig_type=std_logic lab=EN}
+C {devices/lab_pin.sym} 320 710 0 0 {name=l32 sig_type=std_logic lab=IBIAS}
+C {devices/lab_pin.sym} 320 680 0 0 {name=l33 sig_type=std_logic lab=VSS}
 T {long channel, cuts the bench current path} 260 725 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 560 680 0 0 {name=MPU1 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 580 650 0 0 {name=l25 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 540 680 0 1 {name=l26 sig_type=std_logic lab=EN}
-C {devices/lab_pin.sym} 580 710 0 0 {name=l27 sig_type=std_logic lab=VBP}
-C {devices/lab_pin.sym} 580 680 0 0 {name=l28 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 580 650 0 0 {name=l34 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 540 680 0 1 {name=l35 sig_type=std_logic lab=EN}
+C {devices/lab_pin.sym} 580 710 0 0 {name=l36 sig_type=std_logic lab=VBP}
+C {devices/lab_pin.sym} 580 680 0 0 {name=l37 sig_type=std_logic lab=VDD}
 T {small pull-up, only holds VBP at VDD} 520 725 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 820 680 0 0 {name=MPU2 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 840 650 0 0 {name=l29 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 800 680 0 1 {name=l30 sig_type=std_logic lab=EN}
-C {devices/lab_pin.sym} 840 710 0 0 {name=l31 sig_type=std_logic lab=VBPC}
-C {devices/lab_pin.sym} 840 680 0 0 {name=l32 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 840 650 0 0 {name=l38 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 800 680 0 1 {name=l39 sig_type=std_logic lab=EN}
+C {devices/lab_pin.sym} 840 710 0 0 {name=l40 sig_type=std_logic lab=VBPC}
+C {devices/lab_pin.sym} 840 680 0 0 {name=l41 sig_type=std_logic lab=VDD}
 T {small pull-up, only holds VBPC at VDD} 780 725 0 0 0.15 0.15 {}
 T {WIRE ESTIMATES} 300 850 0 0 0.4 0.4 {}
 C {devices/capa.sym} 300 900 0 0 {name=C1 m=1 value=5f lvs_ignore=open}
-C {devices/lab_pin.sym} 300 870 0 0 {name=l33 sig_type=std_logic lab=VBP}
-C {devices/lab_pin.sym} 300 930 0 0 {name=l34 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 300 870 0 0 {name=l42 sig_type=std_logic lab=VBP}
+C {devices/lab_pin.sym} 300 930 0 0 {name=l43 sig_type=std_logic lab=VSS}
 T {wire estimate} 260 945 0 0 0.15 0.15 {}
 C {devices/capa.sym} 560 900 0 0 {name=C2 m=1 value=5f lvs_ignore=open}
-C {devices/lab_pin.sym} 560 870 0 0 {name=l35 sig_type=std_logic lab=VBPC}
-C {devices/lab_pin.sym} 560 930 0 0 {name=l36 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 560 870 0 0 {name=l44 sig_type=std_logic lab=VBPC}
+C {devices/lab_pin.sym} 560 930 0 0 {name=l45 sig_type=std_logic lab=VSS}
 T {wire estimate} 520 945 0 0 0.15 0.15 {}
 C {devices/capa.sym} 820 900 0 0 {name=C3 m=1 value=2f lvs_ignore=open}
-C {devices/lab_pin.sym} 820 870 0 0 {name=l37 sig_type=std_logic lab=mirror}
-C {devices/lab_pin.sym} 820 930 0 0 {name=l38 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 820 870 0 0 {name=l46 sig_type=std_logic lab=mirror}
+C {devices/lab_pin.sym} 820 930 0 0 {name=l47 sig_type=std_logic lab=VSS}
 T {wire estimate} 780 945 0 0 0.15 0.15 {}
