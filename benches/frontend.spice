@@ -1,8 +1,6 @@
 Doowell front end with the well idle and held at 100 mV
 
-.include build/lib/kitcells.spice
 .include benches/lib/fixtures.spice
-.include spice/channel.spice
 
 .param iwell=0
 
