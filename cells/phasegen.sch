@@ -113,18 +113,18 @@ C {devices/lab_pin.sym} 280 1210 0 1 {name=l61 sig_type=std_logic lab=EN}
 C {devices/lab_pin.sym} 320 1240 0 0 {name=l62 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 320 1210 0 0 {name=l63 sig_type=std_logic lab=VSS}
 T {minimum, holds the phase low without EN} 260 1255 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 560 1210 0 0 {name=MOAP L=0.25 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 560 1210 0 0 {name=MOAP L=0.25 W=3 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 580 1180 0 0 {name=l64 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 540 1210 0 1 {name=l65 sig_type=std_logic lab=pulse_a_n}
 C {devices/lab_pin.sym} 580 1240 0 0 {name=l66 sig_type=std_logic lab=PHIA}
 C {devices/lab_pin.sym} 580 1210 0 0 {name=l67 sig_type=std_logic lab=VDD}
-T {fast edge on the latch tail, slow ones cost step at ss_cold} 520 1255 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 820 1210 0 0 {name=MOAN L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {fast edge on the latch tail, slow ones cost step at ss_cold; two fingers share the PHI drain} 520 1255 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 820 1210 0 0 {name=MOAN L=0.15 W=0.84 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 840 1180 0 0 {name=l68 sig_type=std_logic lab=PHIA}
 C {devices/lab_pin.sym} 800 1210 0 1 {name=l69 sig_type=std_logic lab=pulse_a_n}
 C {devices/lab_pin.sym} 840 1240 0 0 {name=l70 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 840 1210 0 0 {name=l71 sig_type=std_logic lab=VSS}
-T {matched to the PMOS for an even pulse} 780 1255 0 0 0.15 0.15 {}
+T {matched to the PMOS for an even pulse; two fingers} 780 1255 0 0 0.15 0.15 {}
 T {PHASE B RAMP} 300 1320 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 1420 0 0 {name=MRBP L=0.25 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 1390 0 0 {name=l72 sig_type=std_logic lab=VDD}
@@ -198,18 +198,18 @@ C {devices/lab_pin.sym} 280 1950 0 1 {name=l116 sig_type=std_logic lab=EN}
 C {devices/lab_pin.sym} 320 1980 0 0 {name=l117 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 320 1950 0 0 {name=l118 sig_type=std_logic lab=VSS}
 T {minimum, holds the phase low without EN} 260 1995 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 560 1950 0 0 {name=MOBP L=0.25 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 560 1950 0 0 {name=MOBP L=0.25 W=3 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 580 1920 0 0 {name=l119 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 540 1950 0 1 {name=l120 sig_type=std_logic lab=pulse_b_n}
 C {devices/lab_pin.sym} 580 1980 0 0 {name=l121 sig_type=std_logic lab=PHIB}
 C {devices/lab_pin.sym} 580 1950 0 0 {name=l122 sig_type=std_logic lab=VDD}
-T {fast edge on the latch tail, slow ones cost step at ss_cold} 520 1995 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 820 1950 0 0 {name=MOBN L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {fast edge on the latch tail, slow ones cost step at ss_cold; two fingers share the PHI drain} 520 1995 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 820 1950 0 0 {name=MOBN L=0.15 W=0.84 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 840 1920 0 0 {name=l123 sig_type=std_logic lab=PHIB}
 C {devices/lab_pin.sym} 800 1950 0 1 {name=l124 sig_type=std_logic lab=pulse_b_n}
 C {devices/lab_pin.sym} 840 1980 0 0 {name=l125 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 840 1950 0 0 {name=l126 sig_type=std_logic lab=VSS}
-T {matched to the PMOS for an even pulse} 780 1995 0 0 0.15 0.15 {}
+T {matched to the PMOS for an even pulse; two fingers} 780 1995 0 0 0.15 0.15 {}
 T {WIRE ESTIMATES} 300 2060 0 0 0.4 0.4 {}
 C {devices/capa.sym} 300 2160 0 0 {name=C1 m=1 value=2f lvs_ignore=open}
 C {devices/lab_pin.sym} 300 2130 0 0 {name=l127 sig_type=std_logic lab=clock_inverted}

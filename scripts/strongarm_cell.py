@@ -136,7 +136,7 @@ def design(sizes):
     core, sections = sections, []
 
     # TRIM LATCHES
-    take = [pmos("MPTAKE", "TAKEB", "TAKE", "VDD", 0.84, 0.35, 1, "long channel for leakage"),
+    take = [pmos("MPTAKE", "TAKEB", "TAKE", "VDD", 0.84, 0.15, 1, "short for a light TAKE, on while PHI is held low"),
             nmos("MNTAKE", "TAKEB", "TAKE", "VSS", 0.42, 0.15, 1, "minimum")]
     sections.append(Section("TRIM LATCHES", take,
                             ["Each bit is a transparent latch, open while the other latch holds a decision."]))
@@ -145,11 +145,11 @@ def design(sizes):
         keep_p, keep_n = f"KEEP_P[{bit}]", f"KEEP_N[{bit}]"
         sections.append(Section(f"TRIM BIT {bit} LATCH", [
             nmos(f"MNPASS{bit}", f"TRIM[{bit}]", "TAKE", hold, 0.42, 0.15, 1, "minimum"),
-            pmos(f"MPPASS{bit}", hold, "TAKEB", f"TRIM[{bit}]", 0.42, 0.35, 1, "small gate load on TAKEB"),
+            pmos(f"MPPASS{bit}", hold, "TAKEB", f"TRIM[{bit}]", 0.42, 0.15, 1, "small gate load on TAKEB"),
             pmos(f"MPHOLD{bit}", holdb, hold, "VDD", 0.84, 0.35, 1, "long channel for leakage"),
             nmos(f"MNHOLD{bit}", holdb, hold, "VSS", 0.42, 0.15, 1, "minimum"),
             pmos(f"MPKEEP{bit}", keep_p, holdb, "VDD", 0.42, 0.35, 1, "weak keeper"),
-            pmos(f"MPKEEP_EN{bit}", hold, "TAKE", keep_p, 0.42, 0.35, 1, "off while open"),
+            pmos(f"MPKEEP_EN{bit}", hold, "TAKE", keep_p, 0.42, 0.15, 1, "off while open, short for a light TAKE"),
             nmos(f"MNKEEP_EN{bit}", hold, "TAKEB", keep_n, 0.42, 0.15, 1, "off while open"),
             nmos(f"MNKEEP{bit}", keep_n, holdb, "VSS", 0.42, 0.15, 1, "weak keeper"),
             pmos(f"MPBIT{bit}", bitn, holdb, "VDD", 4.0, 0.35, 1, "holds the switch gates high against the legs' kick; long channel for leakage"),
@@ -180,7 +180,7 @@ def design(sizes):
     # VALID
     sections.append(Section("VALID", [
         *nand("DONE", "DONE", "OUTW", "OUTR"),
-        pmos("MP_VALIDB", "VALIDB", "DONE", "VDD", 0.84, 0.35, 1, "long channel for leakage"),
+        pmos("MP_VALIDB", "VALIDB", "DONE", "VDD", 0.84, 0.15, 1, "short for a light DONE, on while PHI is held low"),
         nmos("MN_VALIDB", "VALIDB", "DONE", "VSS", 0.42, 0.15, 1, "minimum"),
         pmos("MP_VALID", "VALID", "VALIDB", "VDD", 0.84, 0.35, 1, "long channel for leakage"),
         nmos("MN_VALID", "VALID", "VALIDB", "VSS", 0.42, 0.15, 1, "drives the other latch's TAKE"),
