@@ -1,6 +1,6 @@
 """Trip point of latch A over the codes that the guard figures need, with latch B at its final code beside it."""
 from . import signals
-from .bench import GUARD, PERIOD, SETTLE_DECISIONS, ChannelBench, decision_after, decision_edge, report
+from .bench import GUARD, PERIOD, ChannelBench, decision_after, decision_edge, report
 
 DESIGN_LSB_MV = 6.4
 SPAN = 6  # trip codes c0 - 6 to c0 + 6 for the guard's slope
@@ -16,9 +16,9 @@ def crossing(run, resistance, offsets, code_a, code_b, predicted_mv, slope_mv, f
     """Trip point of latch A in mV at one pair of codes, read on a ramp that starts just below the prediction.
 
     With force, latch A's output latch is forced to a trip (True) or a quiet decision (False)
-    before each decision that the ramp reads. With early, a list, the decisions between a code
-    change and the first steady read that tripped below the trip point are counted by their place
-    after the change.
+    before each decision that the ramp reads. With early, a list, each decision between a code
+    change and the first steady read that tripped below the trip point adds its place after the
+    change.
     """
     changed = False
     for latch, code in (("a", code_a), ("b", code_b)):
@@ -36,7 +36,7 @@ def crossing(run, resistance, offsets, code_a, code_b, predicted_mv, slope_mv, f
         for n in range(after, first):
             level = 1e3 * run.well("a", n) - offsets["a"]
             if run.decision("a", n) and level < trip - EARLY_MARGIN_MV:
-                early[n - after] += 1
+                early.append(n - after)
     return trip
 
 
@@ -55,7 +55,7 @@ def main():
     low = max(0, balance - SPAN - WINDOW)
     high = min(31, balance + SPAN + WINDOW + GUARD)
     offsets_mv = {}
-    early = [0] * SETTLE_DECISIONS
+    early = []
     predicted, step = -(balance - low + 0.5) * DESIGN_LSB_MV, DESIGN_LSB_MV
     for code in range(low, high + 1):
         offsets_mv[code] = crossing(run, resistance, offsets, code, code_b, predicted, SWEEP_SLOPE_MV, early=early)
@@ -92,8 +92,7 @@ def main():
         "trip_after_quiet_mv": after_quiet,
         "trip_after_trip_mv": after_trip,
         "cycles": run.reached / PERIOD,
-        "early_trips_first": early[0],
-        "early_trips_second": early[1],
+        "early_trips": len(early),
     }
     result.update({f"offset_{code:02d}_mv": value for code, value in sorted(offsets_mv.items())})
     report(result, [

@@ -30,13 +30,12 @@ def main():
 
     # LATCH A AT THE FIXED CODE
     # The ramp turns at the level reached, down when latch A still trips at the fixed code.
-    if code_a == UNTRIMMED_CODE and code_b == UNTRIMMED_CODE:
+    # Latch B keeps its calibrated code.
+    if code_a == UNTRIMMED_CODE:
         untrimmed = trimmed
     else:
         run.hold_current()
-        for latch in "ab":
-            if run.codes[latch] != UNTRIMMED_CODE:
-                run.set_code(latch, UNTRIMMED_CODE, run.next_code_time(latch))
+        run.set_code("a", UNTRIMMED_CODE, run.next_code_time("a"))
         first = run.first_steady("a")
         rising = not run.decision("a", first)
         untrimmed = run.ramp("a", first, resistance, UNTRIMMED_SLOPE_MV, offsets, rising=rising).levels
@@ -51,7 +50,8 @@ def main():
         "well_kohm": resistance * 1e-3, "coarse_reads": len(coarse), "cycles": run.reached / PERIOD,
     }, ["thresholds are well-referred, read on a slow well ramp after the calibrator's search in one transient of the extracted core;"
         " thresh_mv is latch A and thresh_b_mv latch B",
-        f"untrimmed_mv is latch A at the fixed code {UNTRIMMED_CODE}, read on a ramp of {UNTRIMMED_SLOPE_MV:g} mV a cycle"])
+        f"untrimmed_mv is latch A at the fixed code {UNTRIMMED_CODE} with latch B at its calibrated code, read on a ramp of "
+        f"{UNTRIMMED_SLOPE_MV:g} mV a cycle"])
 
 
 if __name__ == "__main__":
