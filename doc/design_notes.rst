@@ -1,9 +1,12 @@
 Design notes
 ============
 
-The channel is at transistor level in SKY130, schematic only. Each note below is a failure we met,
-with its cause and its fix. Figures are from schematic simulations with ngspice 45, through
-``signoff sim`` at one corner unless another run is named. Figures marked probe come from a design
+The channel is at transistor level in SKY130. The strongarm core is drawn, and every channel bench
+simulates it from its extracted netlist (capacitance only); the other blocks are schematics with
+estimated wire loads. Each note below is a failure we met, with its cause and its fix. Figures are
+from ngspice 45 through ``signoff sim`` at one corner unless another run is named, and each note
+says whether the core was extracted. Notes written before the drawn core entered the benches are
+schematic figures. Figures marked probe come from a design
 probe: the project's bench code run on a netlist with one block changed, outside the repository.
 Such a probe does not land, and its figures only rank the attempts.
 
@@ -20,6 +23,169 @@ with the codes and the well current steady from the operating point.
   (20) 45.0 mV against 42.8 mV.
 - A well pulse in mdc starts after the third decision of each latch, so every decision that can
   see it is the fourth or later.
+
+Converged decisions
+-------------------
+
+With the drawn core extracted and the first benches' options (gear, reltol 1e-3, a largest step of
+0.25 ns, trtol 7), a latch near its trip point alternated its decision from one cycle to the next
+at a steady well level, and its trip point sat about 2 mV away from a run at tight numerics. Every
+transient bench now runs with trtol 1, and the channel deck with xtrtol 1, since XSPICE sets the
+analog part's trtol apart.
+
+The convergence bench reads latch A's trip point at code 20, with latch B at code 20 and no
+mismatch, on a ramp of 0.25 mV a cycle that starts after four decisions at a steady level. It
+reads it once under the benches' options and once at reltol 1e-5 with a largest step of 10 ps, and
+the row ``trip_convergence`` holds the difference to 0.5 mV at every corner. We tried the option
+sets below on the same reading, through the bench's code in a probe with the extracted core. CPU
+seconds a cycle are from steady runs of eight cycles on a loaded machine, so they rank the sets
+only roughly.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Options, with gear, KLU and bypass
+     - Trip point at ss_cold, mV
+     - Trip point at ff_hot, mV
+     - CPU s a cycle
+   * - reference: reltol 1e-5, largest step 10 ps
+     - 54.39
+     - 53.74
+     - about 17
+   * - trtol 1, largest step 0.25 ns (kept)
+     - 54.20 and 54.32 (two runs)
+     - 53.39, decisions mixed over 0.48 mV
+     - 2.4 to 3.4
+   * - trtol 1, largest step 0.5 ns
+     - 54.01
+     - not run
+     - not measured
+   * - trtol 1, largest step 1 ns
+     - 54.39 and 54.36
+     - 53.92
+     - 2.3 to 2.6
+   * - trtol 1.5
+     - 53.74
+     - not run
+     - not measured
+   * - trtol 1, reltol 2e-3
+     - 54.02 and 53.95
+     - decisions mixed over 1.16 mV, no reading
+     - 3.4
+   * - trtol 1, trapezoidal integration
+     - 55.12
+     - 54.72
+     - 3.0 to 3.2
+   * - trtol 1, chgtol 1e-13
+     - 55.58
+     - 53.25, mixed over 0.55 mV
+     - 2.1 to 2.2
+
+- trtol 1.5, trapezoidal integration and a looser charge tolerance miss the reference by more than
+  0.5 mV, and reltol 2e-3 mixes decisions over 1.16 mV at ff_hot.
+- A largest step of 1 ns with trtol 1 matched the reference as well as 0.25 ns, but saved no CPU
+  that we could measure, because the steps around each evaluation and reset set the cost. Of
+  about 320 time points a cycle, about 270 fall within a nanosecond of a PHI edge at tt. We kept
+  0.25 ns, since the flips of the note above came with longer steps.
+- ``trip_convergence`` at the three corners: @@CONVERGENCE@@ (CI run, extracted core).
+
+Search read by read
+-------------------
+
+The trim search of every command bench used to be a staircase of codes in one transient, and it
+took the first trip, while the calibrator holds a tripped code and confirms it four reads later.
+Each command bench now runs one transient that stops after every read, and a model of the
+calibrator's search (``doowell/calibrator.py``) gives the code for the next read, which the bench
+writes into the code sources ahead of the simulation. The model follows ``rtl/calibrator.sv`` read
+by read, and ``tests/test_search.py`` runs both on recorded trip sequences in Icarus and compares
+every code: a trip only on the first decision after a step, a confirm that fails twice, a trip at
+the first counted read at code 31, confirms at the guard bound (codes 22 and 23), a latch that
+never trips, and both latches in both orders. The search starts at code 13, three codes above the
+typical trip code, and starts again 8 codes higher when its first counted read trips.
+
+A code step alone moves the decision that follows it. A probe held the well at a steady level and
+stepped latch A's code after its fifth decision, then bisected the level at which the first or the
+second decision after the step trips (extracted core, no mismatch, latch B at code 20).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner and step
+     - Steady trip point, mV
+     - First decision after the step
+     - Second decision after the step
+   * - tt, 16 to 15 (every bit)
+     - 15.25
+     - -4.25 mV
+     - -0.25 mV
+   * - ss_cold, 16 to 15
+     - 23.25
+     - -2.75 mV
+     - +0.25 mV
+   * - ss_cold, 13 to 12 (bit 0)
+     - 5.25
+     - -0.25 mV
+     - not run
+   * - ff_hot, 16 to 15
+     - 21.75
+     - -5.75 mV
+     - -0.75 mV
+
+The move grows with the number of units that switch and has mostly gone by the second decision
+(0.75 mV left at ff_hot, against the 0.5 mV of the bisection). The units whose switches have just
+turned on start their first integration from legs that were not precharged through an on switch,
+and one reset mostly precharges them. The strongarm and threshold benches therefore read a latch
+from the third decision after a code change on. The calibrator's confirm, four reads later, rejects
+a trip that the step alone made. A step of the other latch's code from 11 to 20 at latch A's
+decision moved latch A's trip point by -0.25 mV at ff_hot (probe).
+
+Thresholds on a well ramp
+-------------------------
+
+The threshold bench reads both latches in the search's own transient. Once both codes are final,
+the well current rises to 44 mV in four cycles and then by 2 mV a cycle, and each latch's
+threshold is the mean of the levels at its last quiet and first tripped decision. A latch's level
+at a decision is the well voltage 0.1 ns before its clock edge less the same reading at the end of
+the search, with no current, which holds the other latch's kick and the ramp's lag out of the
+figure. A latch that changes during the faster lead is read again on a falling ramp. Latch A is then
+set to code 20 and read on a ramp of 6 mV a cycle, rising or falling from the level reached, for
+the untrimmed figure. A sample costs 22 to 37 cycles against about 90 for the search and bisections
+before.
+
+We checked the ramp against bisection of steady decisions (0.5 mV) at the same codes on four
+mismatch samples at ss_cold (extracted core, threshold bench code, output latch reordered, probe).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - Codes A and B
+     - Ramp, A and B, mV
+     - Bisection, A and B, mV
+   * - 1
+     - 20, 20
+     - 53.58, 56.58
+     - 53.33, 56.83
+   * - 2
+     - 18, 18
+     - 49.40, 58.66
+     - 48.15, 57.15
+   * - 3
+     - 20, 21
+     - 48.21, 61.60
+     - 46.46, 61.96
+   * - 4
+     - 20, 20
+     - 53.52, 56.53
+     - 52.27, 55.27
+
+The ramp reads 0.83 mV higher on average over the eight pairs, with a spread of 0.8 mV, against the
+0.58 mV rms of its own 2 mV steps. About 0.24 mV of that bias is the well's offset, which grows from
+2.09 mV with no current to 2.33 mV at a steady 50 mV at ss_cold (0.10 mV more at tt), while the
+ramp subtracts the offset read with no current. The rest is not explained yet. A ramp approaches
+from quiet decisions only, so any hysteresis left in a latch raises its reading against bisection,
+but latch A's forced-history figure at tt (strongarm bench) goes the other way. The thresholds of
+the sign-off rows therefore read up to about 1 mV high against bisection.
 
 Latches that flip between events
 --------------------------------
@@ -61,9 +227,26 @@ Simulation time
 - A detected strike now ends its run once ALARM is high (ngspice's ``stop when``), which saved
   about 40% of a detected run in mdc. A run that ends early without an alarm fails.
 - mdc spent most of its runs bisecting each coarse phase from 0 to 80 uA and refining every coarse
-  phase within 5 uA of the worst, which at tt was all eight. Each coarse phase now starts from the
-  previous phase's figure at 2.5 uA, only the two worst are refined to 1 uA, and the hill climb
-  stops at 1/64 of the period. The 40 uA latency run is made at every coarse phase.
+  phase within 5 uA of the worst, which at tt was all eight. Each coarse phase then started from
+  the previous phase's figure at 2.5 uA and only the two worst were refined to 1 uA. Now each
+  phase is first tried once at the worst amplitude so far, and only a phase that misses there is
+  bisected, from one resolution step above it, so every phase is resolved to 1 uA. The 40 uA
+  latency run closes the first phase's bracket, and the hill climb stops at 1/64 of the period.
+  With the extracted core and trtol 1 at tt this took mdc from 52 runs and 570 CPU s to 30 runs
+  and 368 s, and picosecond from 30 runs and 380 s to 18 runs and 254 s. The new picosecond run
+  found phase 0.375 worse (2831 uA) than the old figure's phase 0.875 (2813 uA), which the old
+  sweep had never refined.
+- Each command bench now runs one transient that stops at every read (ngspice's ``stop when`` and
+  ``resume``), and the bench writes every code and well-current change into its PWL sources ahead
+  of the time reached. Stops cost about 2% more time points. The sources keep a fixed number of
+  points, and points behind the time reached are dropped before each change: with the whole
+  history kept the strongarm bench twice stopped on "Timestep too small" in the well's junction
+  at a resume, after about 120 cycles and 50 changes. With the fixed length it has not recurred.
+- The strongarm bench reads latch A's trip point only at the codes that its figures need, the
+  balance less 8 to the balance plus 17, in one transient after the search. Each code starts
+  its ramp of 1 mV a cycle just below the trip point that the code before predicts, three decisions
+  after the code change, and rises or falls by the first decision read. A code costs about
+  6 cycles. The full table of 32 codes is no longer read.
 - A relative tolerance of 2e-3 was tried again for CPU time. It cut a run by a fifth, but the
   trip points moved by up to 9 mV at code 31 and were no longer monotonic with the code at tt, so
   the tolerance stays at 1e-3.
@@ -355,6 +538,44 @@ saved only 4%. The 30 samples took 84 s a sample at tt against the plan's 60, on
 The channel benches therefore still simulate the schematic core with its guard of 9 codes, and
 ``extracted_rows`` stays in ``signoff/pending``.
 
+Output latch order
+------------------
+
+Under converged numerics the drawn core still held at least 2.5 mV of hysteresis, because the
+NAND set-reset pair put OUTW and OUTR on the top NMOS of its stacks. Such a device has its channel
+inverted only while the stack below it conducts, so the output that won last was the lighter one.
+OUTW and OUTR now drive the bottom NMOS, with TRIPB and TRIPQ on top, and a high output's NMOS has
+drain and source at VSS in either state. An AC probe of the logic leaf alone at tt, with the latch
+held in each state, gave OUTW 4.34 and 3.65 fF before and 4.339 and 4.345 fF after (outputs at
+1.8 V).
+
+The strongarm bench forces latch A's output latch to a trip or a quiet decision 14 ns before each
+decision, with a 1 ns current pulse of 100 uA into TRIPB or TRIPQ, and reads the trip point at the
+final code on a ramp of 0.25 mV a cycle both ways.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Core
+     - tt, mV
+     - ss_cold, mV
+     - ff_hot, mV
+   * - extracted, after quiet and after trip
+     - 56.58 and 56.93
+     - 54.01 and 54.76
+     - 53.90 and 54.21
+   * - schematic, after quiet and after trip
+     - 47.34 and 47.63
+     - 44.26 and 43.58
+     - 47.93 and 48.03
+
+Each reading carries 0.125 mV of the ramp's steps. The extracted core reads higher after a forced
+trip at all three corners, which is a memory against the last decision rather than with it, and
+0.76 mV at ss_cold misses the 0.5 mV of ``trip_hysteresis``. The schematic core at ss_cold reads
+0.68 mV the other way. Nothing but the output latch holds state across the reset, so the remaining
+path is the dynamic charge of the bottom NMOS's drain, which in one state is tied to the output
+node through the conducting top device and in the other floats. We have not traced it further.
+
 Leakage of the bit buffers
 --------------------------
 
@@ -504,23 +725,45 @@ tt and 3.7 mV at ss_cold (probe).
 Power by part
 -------------
 
-Channel power at tt from the channel bench is 77.6 uW (CI run of the stronger bit buffers). By part, from the decks and probes above:
+Channel power at tt with the extracted core is 78.65 uW (channel bench, ``signoff sim``). We split
+it in a probe copy of the channel deck that gives each block a supply of its own, over the same
+window as ``power_uw``.
 
 .. list-table::
    :header-rows: 1
 
    * - Part
-     - Power at tt, uW
-     - Budget, uW
-   * - bias and two followers (11 uA)
-     - 19.8
-     - 20
+     - Before the saving, uW
+     - Now, uW
+   * - bias and two followers
+     - 19.77
+     - 19.74
    * - phase generator with its PHI loads
-     - 13.9 to about 15 with the doubled driver
-     - 14
-   * - two StrongARMs with trim, output and alarm latches
-     - about 43, the rest
-     - 40
+     - 17.23
+     - 17.07
+   * - strongarm cores A and B
+     - 16.68 and 16.67
+     - 16.65 and 16.66
+   * - strongarm logic A and B
+     - 4.79 and 4.78
+     - 4.27 and 4.26
+   * - alarm
+     - 0.00
+     - 0.00
+   * - total (channel bench)
+     - 79.92
+     - 78.65
+
+- The output latch's new stack order left power at 79.96 uW (79.83 before it), so it had to be
+  paid for. The saving is in the logic leaf and the phase generator: the small PMOS that load
+  TAKE, TAKEB and DONE (MPTAKE and MP_VALIDB at 0.84/0.15 um, MPPASS and MPKEEP_EN at 0.42/0.15 um)
+  and PHI drivers drawn as two fingers of the same size, with less drain capacitance on PHI.
+  Leakage at ff_hot is 3.25 nA with these devices.
+- A shorter PHI driver PMOS saved 0.93 uW more, but leaked 357 nA at ff_hot, so it is not used.
+- In the phase generator each phase's PHI driver takes 3.74 uW, its ramp 2.61, its NAND3 1.18 and
+  its stop inverter 0.73, and the clock inverter 0.74 uW (phases deck, tt, probe). The ramps are
+  the next saving, about 5 uW with one ramp restarted at both clock edges.
+- In each logic leaf VALID takes 1.66 uW, the TAKE inverter 1.47, DONE 1.01 and VALIDB 0.73 uW.
 
 Well junction conducts in ngspice
 ---------------------------------
@@ -547,8 +790,8 @@ Co-simulation
 - A wrong path to the compiled calibrator is not an ngspice error. The co-simulation then drives
   every output low, which clears CLR and arms the alarm. The channel bench requires CLR to be high
   during reset, so such a run reports ``works = 0``.
-- XSPICE cuts ``trtol`` to 1 for the whole circuit. The channel deck sets ``xtrtol=7`` for the
-  analog part.
+- XSPICE cuts ``trtol`` to 1 for the whole circuit, and ``xtrtol`` sets the analog part's again.
+  The channel deck now sets ``xtrtol=1``, the benches' converged value (it was 7).
 
 Front end and bias
 ------------------
@@ -557,6 +800,18 @@ Front end and bias
   devices are regular-threshold PMOS and only the cascodes are low-threshold.
 - INW minus INR recovers within 0.5 ns of a kick that reaches both inputs alike, which is what the
   latches compare.
+- The follower cascode had 64.6 mV of margin over saturation (|Vds| less the device's vdsat) at
+  ss_cold with the well at rest and -31.3 mV with the well at 100 mV, with four offset segments of
+  38 mV each in the bias (not the 0.15 V that the cell's comment gave). The frontend bench now
+  holds the well at rest and at 100 mV through the sampler and prints the smallest margin of both
+  followers' cascodes (``cascode_margin``, at least 100 mV). A check by hand from the operating
+  point at ss_cold agreed with the bench within 0.5 mV, which is the device's own series
+  resistance.
+- Seven segments took the margin at ss_cold to 160.7 mV at rest and 62.9 mV with 100 mV on the
+  well, at the same follower current (4.49 uA at tt). Each segment only moves headroom from the
+  current source MC1 to the cascode, whose margins add up to about 0.2 V at ss_cold with 100 mV on
+  the well (seven segments give 134 and 63 mV, eight 105 and 95, nine 74 and 126).
+  @@CASCODE@@
 
 Crossings
 ---------

@@ -197,6 +197,101 @@ it. Where no bench covers a finding yet, the table says so and the open item is 
      - The phase generator's two paths are built alike (skew within 0.02 ns at every corner). Most
        of the spread common to both latches came from the followers (R3-3).
      - threshold rows for both latches
+   * - DR-26
+     - With the drawn core extracted and the benches' first options (gear, reltol 1e-3, a 0.25 ns
+       largest step, trtol 7), latch A in mismatch sample 1 at ss_cold alternated its decision at a
+       steady well of 43 and 45 mV, and trip points were about 2 mV off a tight reference.
+     - wrong figures on every threshold and step row
+     - Every transient bench runs with trtol 1, and the channel deck with xtrtol 1, checked
+       against a reference at reltol 1e-5 and a 10 ps largest step at every corner. The option
+       sets tried are in the design notes.
+     - ``trip_convergence`` (convergence bench, every corner)
+   * - DR-27
+     - After a trip the NAND set-reset pair loaded OUTW and OUTR differently (3.71 and 4.40 fF), so
+       the output that won last was the lighter one and the drawn core kept at least 2.5 mV of
+       hysteresis under converged numerics.
+     - breaks threshold rows on the extracted core
+     - OUTW and OUTR drive the bottom NMOS of their stacks, with TRIPB and TRIPQ on top, so each
+       output's load is the same in either state.
+     - ``trip_hysteresis`` (strongarm bench, forced trip and forced quiet history, every corner)
+   * - DR-28
+     - The trim step moves from 3.73 mV at fs to 7.01 mV at sf, through the followers' corner
+       shift, the width-scaled shift of the pair's main devices and the drain-leg switches that
+       start near cut-off.
+     - breaks threshold_mean at the skewed crossings
+     - Not taken yet. The pair of unit-sized devices, switches in triode from the start and a
+       level-tracking follower are the next redesign of the core.
+     - pending (``crossings_fs``, ``crossings_sf``)
+   * - DR-29
+     - Every bit buffer is the same, so BIT4's line with 16 switch gates sags 76 mV at the decision
+       at tt against 7 mV on BITB0.
+     - margin risk on guard_slope and threshold_sigma
+     - Not taken yet. Buffers scaled to fan-out come with the redesign of the core.
+     - pending (``guard_slope``)
+   * - DR-30
+     - The well-side follower's gate couples each latch's own kick into WELL (+1.6 to -6.6 mV at
+       the decision at tt) while LGND moves by 33 uV, so the common-mode kick turns partly
+       differential.
+     - margin risk on threshold_sigma and over corners
+     - Not taken yet. A replica of the well's impedance on LGND comes with DR-37.
+     - pending (``lgnd_replica``)
+   * - DR-31
+     - The follower cascode had 3 mV of margin over saturation at ss_cold with the well at rest and
+       none with 100 mV on the well.
+     - margin risk on min_detect_current at ss_cold
+     - Seven offset segments in the bias, at the same follower current.
+     - ``cascode_margin`` (frontend bench, every corner)
+   * - DR-32
+     - A 40 uA strike of 100 ns at calibration cycle 20 passes the confirm and ends calibration at
+       codes 29 and 29 with no flag.
+     - security: silent loss of sensitivity
+     - The calibrator's final check (a trip at c - 1, then two quiet decisions at c + G) is not
+       built yet.
+     - pending (``logic_bench``, ``strike_during_calibration``)
+   * - DR-33
+     - Fine steps forced over a window after each edge end before the latch has decided at
+       ss_cold, and ngspice cuts the integration order at every breakpoint.
+     - breaks every threshold and step row at ss_cold
+     - No window breakpoints. trtol 1 over the whole transient, checked at every corner.
+     - ``trip_convergence``
+   * - DR-34
+     - With the extracted core and converged numerics the benches as they were would take 18,000
+       to 24,000 CPU seconds.
+     - breaks the CI time on 2 cores
+     - Each command bench runs one transient that stops at every read. The search follows the
+       calibrator read by read, the threshold is read on a slow well ramp in the same transient,
+       the strongarm bench reads only the codes that its figures need, and mdc bisects only the
+       phases that miss at the worst amplitude so far.
+     - CPU seconds of each bench in the design notes
+   * - DR-35
+     - An NMOS switch with its gate at VDD cannot be in triode while its drain sits at VDD, so no
+       NMOS switch conducts the unit's current from the start of integration at every corner.
+     - threshold_mean at fs stays broken
+     - Not taken yet. The candidate switches are measured with the redesign of the core.
+     - pending (``crossings_fs``)
+   * - DR-36
+     - The power table summed to 74 uW while the drawn core measured 79.3 uW.
+     - breaks power at tt
+     - The table is rebased on the channel with the extracted core, with the measured split by
+       part in the design notes.
+     - ``power`` (channel bench with the extracted core)
+   * - DR-37
+     - With the deep n-well on the chip's VDD a 100 mV supply step in 1 ns lifts WELL by about
+       97 mV and leaves about 52 mV at the next decision, while LGND stays put.
+     - false alarm on supply noise
+     - Not taken yet. LGND gets a replica of the well's impedance returned to the deep n-well's
+       supply.
+     - pending (``lgnd_replica``)
+   * - DR-38
+     - The threshold bench took the first trip of its staircase, while the calibrator confirms a
+       trip four reads later at the same code. In mismatch sample 6 at ss_cold latch A tripped
+       once after the step to code 14 and the bench read 68 mV where the calibrator ends near
+       60 mV.
+     - wrong figures on threshold_mean and threshold_sigma
+     - Every command bench's search is a model of the calibrator applied read by read in the
+       transient. A test runs the model and the RTL in Icarus on recorded trip sequences (a trip
+       only after a step, a confirm that fails, a trip at 31) and compares the codes read by read.
+     - ``tests/test_search.py``; threshold bench
    * - R3-1
      - With source-leg switches the other latch's off units float, so its gate load on INW and INR
        depends on its code, and each latch's own kick turns differential (neighbour move 7.8 mV
@@ -244,10 +339,7 @@ it. Where no bench covers a finding yet, the table says so and the open item is 
        45 mV), and quiet and tripped levels interleave, so the threshold bisection stops in 2 of 30
        samples at ss_cold and 3 at ff_hot.
      - threshold rows not measurable on the extracted core; possible decision memory in the product
-     - None yet. Inputs and outputs reset alike before each decision, but the outputs part ways
-       while PHI lifts them above VDD, so the output latch's state-dependent load turns the
-       decision. Two output-latch changes (stack order, inverters ahead of a NOR pair) moved the
-       trip point by millivolts both ways without a cure, and neither is in the design. The drawn
-       outputs carry 3.3 fF against a 4 fF estimate, and 3 fF more on each (probe) removed most of
-       the effect, so a fixed output load in the drawing is the next change.
-     - pending (``extracted_rows``); threshold bench probe with the extracted core
+     - Found to have two causes, taken as DR-26 (numerics, trtol 1 in every bench) and DR-27 (the
+       output latch's state-dependent load, outputs now on the bottom NMOS). Every channel bench now
+       simulates the extracted core.
+     - ``trip_convergence``, ``trip_hysteresis``; threshold bench with the extracted core
