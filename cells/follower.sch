@@ -18,12 +18,13 @@ C {devices/lab_pin.sym} 280 270 0 1 {name=l2 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 320 300 0 0 {name=l3 sig_type=std_logic lab=source}
 C {devices/lab_pin.sym} 320 270 0 0 {name=l4 sig_type=std_logic lab=VDD}
 T {nine fingers of the bias unit, 4.5u, long so the two followers match} 260 315 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 560 270 0 0 {name=MC2 L=0.5 W=9 nf=9 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 560 270 0 0 {name=MC2 L=0.5 W=18 nf=18 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 580 240 0 0 {name=l5 sig_type=std_logic lab=source}
 C {devices/lab_pin.sym} 540 270 0 1 {name=l6 sig_type=std_logic lab=VBPC}
 C {devices/lab_pin.sym} 580 300 0 0 {name=l7 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 580 270 0 0 {name=l8 sig_type=std_logic lab=VDD}
-T {low Vt cascode, short to save headroom} 520 315 0 0 0.15 0.15 {}
+T {low Vt cascode, short and twice the source's finger count to save headroom} 520 315 0 0 0.15 0.15 {}
+T {keeps 116 mV over saturation at ss_cold with a 100 mV well, MC1 107 mV} 520 330 0 0 0.15 0.15 {}
 T {SOURCE FOLLOWER} 300 440 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 490 0 0 {name=MF L=6 W=3.75 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 320 460 0 0 {name=l9 sig_type=std_logic lab=OUT}
