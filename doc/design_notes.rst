@@ -136,8 +136,36 @@ The move grows with the number of units that switch and has mostly gone by the s
 turned on start their first integration from legs that were not precharged through an on switch,
 and one reset mostly precharges them. The strongarm and threshold benches therefore read a latch
 from the third decision after a code change on. The calibrator's confirm, four reads later, rejects
-a trip that the step alone made. A step of the other latch's code from 11 to 20 at latch A's
-decision moved latch A's trip point by -0.25 mV at ff_hot (probe).
+a trip that the step alone made. The other latch's code step moves a decision too, one cycle later. Latch B's code was stepped at the
+rising edge, as the calibrator does, and its bits changed once latch A had decided. Latch A's
+decision at that edge moved by -0.25 mV, and its next decision moved as below, against its steady
+trip point with latch B at the new code (probe, extracted core, no mismatch, latch A at code 12).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Latch B's step
+     - tt
+     - ss_cold
+     - ff_hot
+   * - 11 to 20, the jump to the final code
+     - +3.25 mV
+     - +1.75 mV
+     - +4.75 mV, and +0.25 mV a decision later
+   * - 16 to 15
+     - -1.25 mV
+     - not run
+     - not run
+
+During the search a latch that stops jumps nine codes up, which makes the other latch's next
+decision a few millivolts harder to trip. Where that decision is the other latch's confirming read
+and its trip code lies within a few millivolts of its balance, the confirm fails and the search ends
+one code lower, and a step down of the other latch can make a confirm pass one code higher. This is
+the calibrator's own behaviour with these cores, which the benches reproduce, and it widens the
+threshold's spread: over 8 mismatch samples at ff_hot (threshold bench, extracted core) latch A's
+threshold reached 40.8 and 66.2 mV, a step below and a step above the rest. A calibrator that holds
+a confirming read away from the other latch's code changes would remove it. This stays open in
+``signoff/pending`` (``search_coupling``).
 
 Thresholds on a well ramp
 -------------------------

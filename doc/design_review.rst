@@ -343,3 +343,12 @@ it. Where no bench covers a finding yet, the table says so and the open item is 
        output latch's state-dependent load, outputs now on the bottom NMOS). Every channel bench now
        simulates the extracted core.
      - ``trip_convergence``, ``trip_hysteresis``; threshold bench with the extracted core
+   * - R4-1
+     - A latch's code step moves the other latch's next decision by +3.25, +1.75 and +4.75 mV at tt,
+       ss_cold and ff_hot (step from 11 to 20, the jump to a final code). During the search that
+       decision can be the other latch's confirming read, which then fails or passes one code away
+       from the balance.
+     - widens threshold_sigma; a threshold one step off in some mismatch samples
+     - None yet. A calibrator that keeps its confirming reads away from the other latch's code
+       changes, or cores whose legs do not kick the shared inputs, is the next change.
+     - pending (``search_coupling``); threshold bench
