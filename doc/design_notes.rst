@@ -87,7 +87,11 @@ only roughly.
   that we could measure, because the steps around each evaluation and reset set the cost. Of
   about 320 time points a cycle, about 270 fall within a nanosecond of a PHI edge at tt. We kept
   0.25 ns, since the flips of the note above came with longer steps.
-- ``trip_convergence`` at the three corners: @@CONVERGENCE@@ (CI run, extracted core).
+- ``trip_convergence`` in the clean-clone CI of commit 3a34851 (extracted core): 0.61 mV at tt,
+  0.04 mV at ss_cold and 0.11 mV at ff_hot. At tt the benches' options mixed quiet and tripped
+  decisions over 0.53 mV of the ramp (55.61 mV) while the reference read 56.22 mV with no mixed
+  band, so the row misses at tt and stays in ``signoff/pending``. The probe runs above read
+  0.19 mV at ss_cold and 0.35 mV at ff_hot on the design before the doubled follower cascode.
 
 Search read by read
 -------------------
@@ -563,8 +567,12 @@ the two outputs matched, and the slow start of the trips at 46 and 47 mV still t
 Each steady run costs 27% more CPU with the extracted core (4.9 against 3.9 s at tt, the same
 number of time points), which is the cost of the devices. Dropping every capacitor under 0.1 fF
 saved only 4%. The 30 samples took 84 s a sample at tt against the plan's 60, on a loaded machine.
-The channel benches therefore still simulate the schematic core with its guard of 9 codes, and
-``extracted_rows`` stays in ``signoff/pending``.
+The channel benches therefore kept the schematic core with its guard of 9 codes for a while.
+
+The alternation turned out to have two causes, the benches' numerics and the output latch's
+state-dependent load (``Converged decisions`` and ``Output latch order``). With both mended, every
+channel bench simulates the extracted core through the core's layout key in
+``signoff/doowell.toml``, with the guard of 9 codes.
 
 Output latch order
 ------------------
@@ -603,6 +611,42 @@ trip at all three corners, which is a memory against the last decision rather th
 0.68 mV the other way. Nothing but the output latch holds state across the reset, so the remaining
 path is the dynamic charge of the bottom NMOS's drain, which in one state is tied to the output
 node through the conducting top device and in the other floats. We have not traced it further.
+
+Schematic core against extracted core
+-------------------------------------
+
+The same benches under the converged options, with the strongarm core from its schematic (with its
+wire estimates) and from its extracted netlist, on the design just before the doubled follower
+cascode (``signoff sim`` at each corner, the schematic runs from a copy of the configuration without
+the core's layout key). Threshold figures on the schematic core were not run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Schematic core, tt, ss_cold, ff_hot
+     - Extracted core, tt, ss_cold, ff_hot
+   * - trim step over the guard, mV
+     - 5.56, 5.00, 5.49
+     - 6.42, 6.15, 6.06
+   * - guard slope, mV a code
+     - 3.09, 2.77, 3.00
+     - 3.86, 3.97, 3.08
+   * - neighbour move, mV
+     - 0.82, 0.30, 1.40
+     - 1.53, 0.79, 1.88
+   * - trip point after quiet and after trip, mV
+     - 47.34 and 47.63, 44.26 and 43.58, 47.93 and 48.03
+     - 56.58 and 56.93, 54.01 and 54.76, 53.90 and 54.21
+   * - trip code of latch A, no mismatch
+     - 11, 11, 11
+     - 11, 11, 11
+   * - channel power at tt, uW
+     - 76.96
+     - 78.65
+
+The drawn drains and tail carry more capacitance than the schematic's estimates, which raises the
+step by 10 to 23% and the guard slope with it, roughly as the relation in ``Step against bend`` gives.
 
 Leakage of the bit buffers
 --------------------------
@@ -839,7 +883,21 @@ Front end and bias
   well, at the same follower current (4.49 uA at tt). Each segment only moves headroom from the
   current source MC1 to the cascode, whose margins add up to about 0.2 V at ss_cold with 100 mV on
   the well (seven segments give 134 and 63 mV, eight 105 and 95, nine 74 and 126).
-  @@CASCODE@@
+- The follower cascode MC2 is now 18/0.5 um (nf 18, twice the source's fingers) and the bias
+  cell's matching cascode 8/0.5 um, with nine segments. At ss_cold with 100 mV on the well the
+  cascode keeps 116.4 mV and MC1 106.9 mV, the mirror 126.8 mV, and the follower current is
+  unchanged (frontend bench). The margins at tt and ff_hot are 272.8 and 439.0 mV. Three times the
+  cascode gave only 2.3 mV more for 50% more drain capacitance on INW and INR, and ten segments
+  left MC1 with 93.7 mV.
+- With the doubled cascode the strongarm bench at tt gave a trim step of 6.41 mV (6.42 before), a
+  guard slope of 3.60 mV a code (3.86), a neighbour move of 1.80 mV (1.53) and a hysteresis
+  reading of 0.49 mV (0.36), and the channel drew 78.71 uW (78.65). The moves in the neighbour and
+  hysteresis figures are within the 0.25 mV steps of their ramps, which read each trip point to
+  0.125 mV.
+- In steady clocking INW minus INR sits 0.9 to 1.0 mV above its value with the clock stopped, and
+  it decays over 30 to 60 ns once the clock stops, so the kicks pump charge onto the well side
+  (tt, probe). It recovers to within 0.04 and 0.08 mV of its steady level 12.5 ns after each
+  latch's edge, which is what the other latch's decision sees.
 
 Crossings
 ---------
@@ -905,57 +963,57 @@ at ss with 1.98 V). These results miss:
 CPU time per bench
 ------------------
 
-CPU seconds (user and system) of one run of each bench through ``signoff sim`` at tt, on the
-schematic, against the budget of the verification plan (12,000 s for the whole sign-off). All were
-taken with four to eight other simulations on the machine's eight cores, which raises the CPU
-time of a run by up to a fifth against a quiet machine.
+The clean-clone ``.ci/run`` of commit 3a34851, with the extracted core, trtol 1 and the read-by-read
+benches, used 20,217 CPU seconds (user and system, from ``/usr/bin/time`` around ``.ci/run``) in
+58 minutes on 8 cores, against the plan's 12,000. Nothing else ran on the machine. The previous
+clean-clone run (schematic core, trtol 7) used 9,995 s. The whole ``signoff run`` of the channel's
+configuration took 2,722 s of wall time for its rows and 747 s for its fault.
+
+The table gives one run of each bench at tt through ``signoff sim`` during design, while other
+simulations shared the machine, so each figure is high by up to a fifth. These are the figures
+that the per-bench budgets would be reset from.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
-     - Runs
-     - CPU seconds
+     - Cycles or runs
+     - CPU seconds at tt
      - Budget
-   * - channel
-     - one deck
-     - 147 (quiet machine)
-     - 300 a corner
    * - threshold, one mismatch sample
-     - 8 to 14
-     - 69 (four samples at 1.5 mV resolution, now 2 mV)
+     - 22 to 53 cycles, 33.5 on average at tt in CI
+     - 100 to 120
      - 60
    * - strongarm
-     - 117
-     - 564
-     - 300 a corner
+     - about 215 cycles in one transient
+     - 709 (758 with the doubled cascode)
+     - 300
+   * - channel
+     - one deck of 225 cycles
+     - 522 to 636
+     - 300
    * - mdc
-     - 53
-     - 324
-     - 400 a corner
+     - 30 runs
+     - 368
+     - 400
    * - picosecond
-     - 31
-     - 183
-     - 400 a corner
-   * - noise
-     - one session
-     - 141 (loaded machine, first cut)
-     - 1,200 with leakage, logic, reset and flow
-   * - leakage, ff_hot
-     - one deck
-     - 26
-     -
-   * - phases
-     - one deck
-     - 49
-     -
+     - 18 runs
+     - 254
+     - 400
+   * - convergence
+     - three transients, one of them at the reference options
+     - 185 to 313
+     - not in the plan
+   * - noise, leakage, phases, frontend
+     - a few runs each
+     - not timed
+     - 1,200 with the logic benches
 
-The clean-clone ``.ci/run`` of commit bad3701 used 17,668 CPU seconds in 50 minutes on 8 cores,
-with other simulations on the machine for its first 25 minutes. The clean-clone run of commit
-c18bc9e, with the trim staircase that ends once both latches trip and a quiet machine but for one
-single-thread probe during its first minutes, used 9,995 CPU seconds (user and system, from
-``/usr/bin/time`` around ``.ci/run``) in 27.6 minutes on 8 cores. That is within the budget of
-12,000 s and about 83 minutes on a machine of 2 cores. The threshold bench, at 90 samples, is still
-most of it, and the strongarm bench is over its own budget, since it bisects the trip point at all
-32 codes with steady decisions. With the extracted core every transient costs about 27% more, which
-would take the whole run to about 12,000 s or more.
+A steady cycle of the channel at tt cost 2.37 CPU seconds with the extracted core and trtol 1, 1.31 s
+with the extracted core and trtol 7, 2.21 s with the schematic core and trtol 1 and 1.04 s with the
+schematic core and trtol 7 (ten cycles each, one probe on a shared machine), so trtol 1 is most of
+the rise. About 270 of the 320 time points a cycle fall within a nanosecond of a PHI edge. A code change costs about 0.9 s more, in the trim latches, bit lines and
+legs. The threshold bench's 90 samples are about two thirds of the run. The cuts already made are
+the read-by-read transient (one transient a sample in place of 8 to 14), the search from code 13,
+the lead of the well ramp over the code change and the untrimmed read skipped at code 20. The
+budget is missed (``cpu_budget`` in ``signoff/pending``).

@@ -30,11 +30,11 @@ CONFIRMS = 1  # decisions that must repeat a change on a ramp
 RAMP_CYCLES = 64
 MAX_BAND_MV = 1.0  # widest band of mixed decisions on a ramp before the reading fails
 PWL_POINTS = 12  # pairs in every source that a read-by-read transient changes
-WELL_LEAD = 0.1e-9
+WELL_LEAD = 0.1e-9  # the well is read this long before a latch's edge, ahead of its kick
 SEGMENT_LEAD = 0.5e-9  # a change of the well current starts this long after the time reached
 FORCE_LEAD = 14e-9  # a forcing pulse starts this long before latch A's edge, in its reset phase
 FORCE_WIDTH = 1e-9
-FORCE_CURRENT = 100e-6  # the well is read this long before a latch's edge, ahead of its kick
+FORCE_CURRENT = 100e-6
 
 
 def environment():
@@ -101,6 +101,11 @@ def pwl_values(points, reached):
     return [float(value) for point in padded for value in point]
 
 
+def held_source(name, nodes, value):
+    """A PWL source line of the fixed length that read-by-read transients alter."""
+    return f"{name} {nodes} PWL(" + " ".join(f"{time:g} {value}" for time, _ in held_points(0.0)) + ")"
+
+
 def code_levels(code):
     if not 0 <= code <= 31:
         raise ValueError(f"code {code} out of range")
@@ -125,15 +130,15 @@ def deck_text(env, title, saves, solver="klu"):
         "Vmark MARK 0 PULSE(0 1 1u 1n 1n 10n 1)",
         "Xsink IBIAS VDDF 0 biassink",
         "* The well current of read-by-read transients, beside the well model's own sources.",
-        "Iadapt VDDF xwell.pw PWL(" + " ".join(f"{time:g} 0" for time, _ in held_points(0.0)) + ")",
+        held_source("Iadapt", "VDDF xwell.pw", 0),
         "* Current pulses into latch A's output latch force its previous decision (hysteresis reads).",
-        "Iforcetrip xch.xsa.xlogic.tripb 0 PWL(" + " ".join(f"{time:g} 0" for time, _ in held_points(0.0)) + ")",
-        "Iforcequiet xch.xsa.xlogic.tripq 0 PWL(" + " ".join(f"{time:g} 0" for time, _ in held_points(0.0)) + ")",
+        held_source("Iforcetrip", "xch.xsa.xlogic.tripb 0", 0),
+        held_source("Iforcequiet", "xch.xsa.xlogic.tripq 0", 0),
     ]
     for latch in "ab":
         for bit in range(5):
             name = f"{latch}{bit}"
-            lines.append(f"Vt{name} T{name}S 0 PWL(" + " ".join(f"{time:g} {{vdd}}" for time, _ in held_points(0.0)) + ")")
+            lines.append(held_source(f"Vt{name}", f"T{name}S 0", "{vdd}"))
             lines.append(f"Xt{name} T{name}S TRIM{latch.upper()}{bit} VDDF 0 driver")
     lines += [
         "Xch VDD 0 WELL IBIAS EN CLK TRIMA4 TRIMA3 TRIMA2 TRIMA1 TRIMA0 TRIMB4 TRIMB3 TRIMB2 TRIMB1 TRIMB0 CLR TRIPA TRIPB ALARM channel",

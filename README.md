@@ -30,12 +30,13 @@ calibration engine in SystemVerilog sets at start-up with a guard of 9 codes.
 
 ## Results
 
-Channel figures are from the schematic netlists, taken from the `signoff run` inside `.ci/run` on a
-clean clone of commit c18bc9e, at tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C,
-high R and C) and ff_hot (1.98 V, 105 C, low R and C). Threshold rows use 30 fixed-seed mismatch
+Channel figures come from the `signoff run` inside `.ci/run` on a clean clone of commit 3a34851, at tt
+(1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C) and ff_hot (1.98 V, 105 C, low R and C). Every
+channel bench simulates the drawn strongarm core from its extracted netlist (capacitance only) and
+the other blocks as schematics with estimated wire loads. Threshold rows use 30 fixed-seed mismatch
 samples a corner, with mean and sigma given for each latch. The noise figure is an estimate from
-.noise. Every decision figure reads steady operation, the fourth decision after the operating point
-or later.
+.noise. Every decision figure reads steady operation, under numerics checked against a reference at
+reltol 1e-5 and a 10 ps step, and every trim search follows the calibrator's algorithm read by read.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -43,31 +44,33 @@ or later.
 | calibration cycles | at most 64 | 37.8 | 37.8 | 37.8 | met |
 | alarms over 100 idle cycles | 0 | 0 | 0 | 0 | met |
 | alarms after an EN low-high cycle (project row) | 0 | 0 | 0 | 0 | met |
-| power, uW | at most 80 at tt | 77.7 | | | met |
-| minimum detected current, 10 ns, worst phase, uA | at most 40 | 21.0 | 19.8 | 21.6 | met |
-| alarm latency at 40 uA, cycles | at most 2 | 0.71 | 0.75 | 0.69 | met |
-| threshold mean, latch A and B, mV | 40 to 60 | 47.3, 44.3 | 43.5, 40.5 | 49.3, 46.3 | met |
-| threshold sigma, latch A, mV | at most 6 | 4.56 | 5.17 | 4.65 | met |
-| threshold sigma, latch B, mV (project row) | at most 6 | 5.65 | 6.19 | 5.51 | missed at ss_cold, pending |
-| threshold sigma, stretch, mV | at most 3 | 4.56 | 5.17 | 4.65 | stretch, missed |
-| sigma before trim, latch A at code 20, mV | reported | 7.58 | 8.91 | 7.08 | reported |
-| trip codes of the search (project rows) | 1 to 23 | 8 to 14 | 7 to 15 | 8 to 14 | met |
-| guard over well-referred noise (estimate from .noise) | at least 10 | 107 | 118 | 97 | met |
-| leakage at ff_hot, nA | at most 200 | | | 3.67 | met |
-| trim step over the guard, mV (project row) | 4.71 to 7.06 | 5.43 | 5.14 | 5.52 | met |
-| guard slope, mV a code (project row) | at most 2 | 2.87 | 2.61 | 2.79 | missed, pending |
-| trip point moved by the other latch's code, mV (project row) | at most 2 | 1.13 | 0.38 | 1.63 | met |
+| power, uW | at most 80 at tt | 78.71 | | | met |
+| minimum detected current, 10 ns, worst phase, uA | at most 40 | 25.75 | 25.13 | 26.13 | met |
+| alarm latency at 40 uA, cycles | at most 2 | 0.84 | 0.75 | 0.69 | met |
+| threshold mean, latch A and B, mV | 40 to 60 | 55.5, 56.9 | 51.9, 53.8 | 53.2, 53.6 | met |
+| threshold sigma, latch A, mV | at most 6 | 4.59 | 4.77 | 4.95 | met |
+| threshold sigma, latch B, mV (project row) | at most 6 | 6.98 | 6.80 | 6.84 | missed, pending |
+| threshold sigma, stretch, mV | at most 3 | 4.59 | 4.77 | 4.95 | stretch, missed |
+| sigma before trim, latch A at code 20, mV | reported | 10.69 | 10.41 | 10.17 | reported |
+| trip codes of the search (project rows) | 1 to 23 | 7 to 14 | 7 to 14 | 7 to 14 | met |
+| guard over well-referred noise (estimate from .noise) | at least 10 | 148 | 168 | 125 | met |
+| leakage at ff_hot, nA | at most 200 | | | 3.31 | met |
+| trim step over the guard, mV (project row) | 4.71 to 7.06 | 6.41 | 6.23 | 6.04 | met |
+| guard slope, mV a code (project row) | at most 2 | 3.60 | 4.22 | 3.39 | missed, pending |
+| trip point moved by the other latch's code, mV (project row) | at most 2 | 1.80 | 0.06 | 1.35 | met |
+| trip point after forced trips against forced quiet decisions, mV (project row) | at most 0.5 | 0.49 | 0.16 | 0.34 | met |
+| trip point under the benches' numerics against reltol 1e-5 and 10 ps, mV (project row) | at most 0.5 | 0.61 | 0.04 | 0.11 | missed at tt, pending |
+| follower cascode over saturation, well idle and at 100 mV, mV (project row) | at least 100 | 273 | 116 | 439 | met |
 | phase skew, ns (project row) | -0.5 to 0.5 | 0.001 | -0.020 | 0.010 | met |
-| minimum detected charge, 100 ps pulse, pC | at most 0.3 (stretch) | 0.225 | 0.225 | 0.234 | stretch, met |
+| minimum detected charge, 100 ps pulse, pC | at most 0.3 (stretch) | 0.274 | 0.274 | 0.268 | stretch, met |
+
+`signoff` labels these rows "on the schematic", since the blocks other than the strongarm core stay
+schematics; the core in every one of them is the extracted netlist.
 
 The strongarm core is drawn (`layout/strongarm_core.tcl`) and signed off alone in
 `signoff/strongarm_core.toml` with DRC and LVS clean and its layout fault caught by LVS. Its own row,
-the regeneration time from PHI to a 0.9 V output split on the extracted core, is 1.14, 2.04 and
-0.80 ns at tt, ss_cold and ff_hot (at most 3.5, same CI run). The channel benches do not use the
-extracted core yet. In probe runs with it extracted and a guard of 8 codes, power at tt was 79.3 uW
-and every threshold row was met at tt over 30 samples, but some samples at ss_cold and ff_hot
-stopped on a latch that alternates its decision at a steady well level, and each transient costs
-27% more CPU (design notes, pending `extracted_rows`).
+the regeneration time from PHI to a 0.9 V output split on the extracted core, is 1.14, 2.04 and 0.80 ns at tt,
+ss_cold and ff_hot (at most 3.5, same CI run).
 
 ![Strongarm core layout](doc/strongarm_core_layout.png)
 
@@ -85,10 +88,12 @@ On a fresh machine with the tools below, from the project's root:
 
 `.ci/run` builds everything from source, runs `make test`, runs `signoff run` on each configuration in
 `signoff/`, and prints `signoff/pending`, the list of rows and parts that are not met or not built yet.
-The clean-clone run of commit c18bc9e took 27.6 minutes on 8 cores and 9,995 CPU seconds (user and
-system), within the plan's budget of 12,000. Its `signoff run` of `signoff/doowell.toml` ended
-SIGNOFF OPEN, with every missed row standing in `signoff/pending`, and `signoff/strongarm_core.toml`
-ended SIGNOFF PASS. Only a last line of SIGNOFF PASS is signed off.
+The clean-clone run of commit 3a34851 took 58 minutes on 8 cores and 20,217 CPU seconds (user and
+system), over the plan's budget of 12,000 (pending `cpu_budget`). Its `signoff run` of
+`signoff/doowell.toml` ended SIGNOFF FAIL on one row that was not in `signoff/pending` at that commit,
+`trip_convergence` at tt, which has been added to it since with its figure. Every other missed row
+was on the list. `signoff/strongarm_core.toml` ended
+SIGNOFF PASS. Only a last line of SIGNOFF PASS is signed off.
 
 ## Tools
 
@@ -110,8 +115,8 @@ ended SIGNOFF PASS. Only a last line of SIGNOFF PASS is signed off.
 | `layout/` | the Magic script that draws the strongarm core, and the script that plots it (`make layout`, `make layout-png`) |
 | `spice/channel.spice` | the channel and the strongarm above the leaves, with wire-load estimates between blocks |
 | `rtl/` | the calibrator and its d_cosim wrapper |
-| `benches/` | the channel, leakage, phases and core decks, the shared fixtures (well model, bias sink, drivers and loads), and the corners of `make crossings` |
-| `doowell/` | the command benches and their measurements |
-| `tests/` | tests of the calibrator and the measurements, and the planted faults |
+| `benches/` | the channel, leakage, phases, front-end and core decks, the shared fixtures (well model, bias sink, drivers and loads), and the corners of `make crossings` |
+| `doowell/` | the command benches and their measurements, and the model of the calibrator's search that they apply read by read |
+| `tests/` | tests of the calibrator, of the search model against it, and of the measurements, and the planted faults |
 | `signoff/` | the sign-off configurations (the channel, and the drawn core alone), the copy of the locked limits, and the pending list |
 | `doc/` | design notes, the design review table, and the core's layout plot (made by `make layout-png` from `layout/plot.py`) |
