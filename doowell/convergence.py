@@ -35,7 +35,7 @@ def main():
         "coarse_trip_mv": coarse,
         "band_mv": band,
         "reference_band_mv": reference_band,
-    }, [f"latch A at code {CODE} with latch B at code {CODE}, no mismatch, extracted core, read on ramps of "
+    }, [f"latch A at code {CODE} with latch B at code {CODE}, no mismatch, read on ramps of "
         f"{FINE_SLOPE_MV:g} mV a cycle after four decisions at a steady level",
         f"reference: reltol {REFERENCE_RELTOL:g} and a largest step of {REFERENCE_STEP * 1e12:g} ps; the benches: "
         "gear, reltol 1e-3, trtol 1, a largest step of 0.25 ns, KLU and bypass"])

@@ -96,7 +96,7 @@ def main():
     }
     result.update({f"offset_{code:02d}_mv": value for code, value in sorted(offsets_mv.items())})
     report(result, [
-        "latch A, well-referred, read on slow well ramps three decisions or more after each code change, extracted core",
+        "latch A, well-referred, read on slow well ramps three decisions or more after each code change",
         f"latch B held at its own calibrated code {code_b} while A is measured; lsb_mv is the mean step over the guard above the trip code",
         f"guard_slope_mv is the largest change of the {GUARD}-step sum per code of trip code over codes {balance - SPAN} to {balance + SPAN}",
         "hysteresis_mv is the distance between the trip points after forced quiet decisions and after forced trips, latch B at its final code"])

@@ -48,7 +48,7 @@ def main():
         "code_a": code_a, "code_b": code_b, "cal_err": int(error_a or error_b),
         "offset_a_mv": offsets["a"], "offset_b_mv": offsets["b"],
         "well_kohm": resistance * 1e-3, "coarse_reads": len(coarse), "cycles": run.reached / PERIOD,
-    }, ["thresholds are well-referred, read on a slow well ramp after the calibrator's search in one transient of the extracted core;"
+    }, ["thresholds are well-referred, read on a slow well ramp after the calibrator's search in one transient;"
         " thresh_mv is latch A and thresh_b_mv latch B",
         f"untrimmed_mv is latch A at the fixed code {UNTRIMMED_CODE} with latch B at its calibrated code, read on a ramp of "
         f"{UNTRIMMED_SLOPE_MV:g} mV a cycle"])

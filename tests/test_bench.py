@@ -304,3 +304,23 @@ def test_ramp_counts_a_narrow_band_from_its_last_change():
     assert found.levels["a"] == pytest.approx(40.0, abs=0.13)
     assert found.bands["a"] == pytest.approx(40.0 - stray[0], abs=0.26)
     assert 0.25 < found.bands["a"] < 0.8
+
+
+def test_strongarm_crossing_reads_a_code_from_either_side_of_its_prediction():
+    from doowell import strongarm
+    for predicted in (30.0, 40.0):
+        run = FakeTransient({"a": linear(12), "b": linear(12)}, {"a": 20, "b": 20})
+        early = []
+        found = strongarm.crossing(run, 10e3, {"a": 1.5, "b": 1.5}, 18, 20, predicted, 1.0, early=early)
+        assert found == pytest.approx(linear(12)(18), abs=0.5)
+        assert run.code_at("a", 1.0) == 18 and run.code_at("b", 1.0) == 20
+        assert early == []
+
+
+def test_strongarm_crossing_counts_a_trip_made_by_the_code_step():
+    from doowell import strongarm
+    run = FakeTransient({"a": linear(12), "b": linear(12)}, {"a": 20, "b": 20}, one_off=True)
+    early = []
+    found = strongarm.crossing(run, 10e3, {"a": 1.5, "b": 1.5}, 18, 20, 33.0, 1.0, early=early)
+    assert found == pytest.approx(linear(12)(18), abs=0.5)
+    assert early == [0]
