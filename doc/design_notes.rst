@@ -618,7 +618,9 @@ Schematic core against extracted core
 The same benches under the converged options, with the strongarm core from its schematic (with its
 wire estimates) and from its extracted netlist, on the design just before the doubled follower
 cascode (``signoff sim`` at each corner, the schematic runs from a copy of the configuration without
-the core's layout key). Threshold figures on the schematic core were not run.
+the core's layout key). The threshold rows are from the design with the doubled cascode: mismatch
+samples 1 to 8 of the schematic core (``signoff sim`` with 8 samples) against the same samples of the
+clean-clone CI of commit 3a34851 on the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -644,6 +646,16 @@ the core's layout key). Threshold figures on the schematic core were not run.
    * - channel power at tt, uW
      - 76.96
      - 78.65
+   * - threshold mean and sigma of latch A, samples 1 to 8, mV
+     - 49.2 and 7.41, 42.8 and 6.52, 49.9 and 6.62
+     - 54.6 and 3.95, 51.6 and 5.39, 52.8 and 4.02
+   * - threshold mean and sigma of latch B, samples 1 to 8, mV
+     - 48.0 and 6.99, 43.4 and 6.74, 48.8 and 7.40
+     - 57.1 and 5.63, 53.4 and 5.20, 52.8 and 4.79
+
+On the schematic core the search's confirming reads and the code-step coupling act alike, and its
+smaller step leaves the thresholds lower and their spread wider over these eight samples, so the
+schematic no longer stands in for the drawn core in any threshold row.
 
 The drawn drains and tail carry more capacitance than the schematic's estimates, which raises the
 step by 10 to 23% and the guard slope with it, roughly as the relation in ``Step against bend`` gives.
