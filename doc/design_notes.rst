@@ -653,9 +653,9 @@ clean-clone CI of commit 3a34851 on the extracted core.
      - 48.0 and 6.99, 43.4 and 6.74, 48.8 and 7.40
      - 57.1 and 5.63, 53.4 and 5.20, 52.8 and 4.79
 
-On the schematic core the search's confirming reads and the code-step coupling act alike, and its
-smaller step leaves the thresholds lower and their spread wider over these eight samples, so the
-schematic no longer stands in for the drawn core in any threshold row.
+Over these eight samples the schematic core's thresholds lie 3 to 9 mV lower, with its smaller
+step, and spread wider. Why its spread is wider was not analysed, so the schematic does not stand in
+for the drawn core in any threshold row.
 
 The drawn drains and tail carry more capacitance than the schematic's estimates, which raises the
 step by 10 to 23% and the guard slope with it, roughly as the relation in ``Step against bend`` gives.
