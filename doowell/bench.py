@@ -336,14 +336,18 @@ class Transient:
         self.changed[latch] = at
         self._write_bits(latch)
 
+    def current_at(self, time):
+        """Well current of the points written so far at a time."""
+        times, values = np.array(self.current).T
+        return float(np.interp(time, times, values))
+
     def set_current(self, start, points):
         """Well current held until start, then through the (delay, current) points after it.
 
         Points of an earlier change that lie past start are dropped.
         """
         self._ahead(start)
-        times, values = np.array(self.current).T
-        held = float(np.interp(start, times, values))
+        held = self.current_at(start)
         self.current = [point for point in self.current if point[0] < start] + [[start, held]]
         self.current += [[start + delay, value] for delay, value in points]
         if np.any(np.diff([point[0] for point in self.current]) <= 0):
@@ -391,7 +395,6 @@ class Transient:
         self.advance(at)
         return float(signals.sample(self.bench.wave("time"), self.bench.wave("well"), [at])[0])
 
-
     def next_code_time(self, latch):
         """The first time after the time reached at which a latch's code can change, with its decision."""
         n = 0
@@ -406,19 +409,16 @@ class Transient:
 
     def next_decision(self, latch):
         """Index of a latch's first decision whose well reading still lies ahead."""
-        n = 0
-        while decision_edge(latch, n) - WELL_LEAD <= self.reached:
-            n += 1
-        return n
+        return decision_after(latch, self.reached + WELL_LEAD)
 
     def first_steady(self, latch, settle=SETTLE_DECISIONS):
         """Index of a latch's first decision that is the settle-th after the last code change of
         either latch, and still ahead of the time reached."""
         return max(decision_after(latch, max(self.changed.values())) + settle - 1, self.next_decision(latch))
 
-    def offsets(self, latches, n):
-        """Well voltage in mV before decision n of each latch, with the current steady since then."""
-        return {latch: 1e3 * self.well(latch, n) for latch in latches}
+    def rest_offsets(self):
+        """Well voltage in mV before each latch's last search read, with no current since the start."""
+        return {latch: 1e3 * self.well(latch, n) for latch, n in self.last_read.items()}
 
     def ramp(self, latches, first, resistance, slope_mv, offsets, rising=True, lead=None, cycles=RAMP_CYCLES,
              force=None):
@@ -433,8 +433,7 @@ class Transient:
         """
         sign = 1.0 if rising else -1.0
         start = self.reached + SEGMENT_LEAD
-        times, values = np.array(self.current).T
-        current = float(np.interp(start, times, values))
+        current = self.current_at(start)
         points, delay = [], 0.0
         if lead is not None:
             lead_mv, lead_cycles = lead
@@ -487,8 +486,7 @@ class Transient:
     def hold_current(self):
         """Holds the well current at its present value from just after the time reached."""
         start = self.reached + SEGMENT_LEAD
-        times, values = np.array(self.current).T
-        self.set_current(start, [(EDGE, float(np.interp(start, times, values)))])
+        self.set_current(start, [(EDGE, self.current_at(start))])
 
 
 def report(figures, notes=()):

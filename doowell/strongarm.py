@@ -48,37 +48,37 @@ def main():
     balance = search["a"][1]
     if balance is None or code_b is None:
         raise SystemExit("the trim search found no trip code")
-    offsets = {latch: run.offsets(latch, run.last_read[latch])[latch] for latch in "ab"}
+    offsets = run.rest_offsets()
 
     # TRIP POINT OVER THE CODES
     # Upwards from the lowest code, each code's ramp starting just below the step that the one before predicts.
     low = max(0, balance - SPAN - WINDOW)
     high = min(31, balance + SPAN + WINDOW + GUARD)
-    offsets_mv = {}
+    trips_mv = {}
     early = []
     predicted, step = -(balance - low + 0.5) * DESIGN_LSB_MV, DESIGN_LSB_MV
     for code in range(low, high + 1):
-        offsets_mv[code] = crossing(run, resistance, offsets, code, code_b, predicted, SWEEP_SLOPE_MV, early=early)
-        if code - 1 in offsets_mv:
-            step = offsets_mv[code] - offsets_mv[code - 1]
-        predicted = offsets_mv[code] + step
+        trips_mv[code] = crossing(run, resistance, offsets, code, code_b, predicted, SWEEP_SLOPE_MV, early=early)
+        if code - 1 in trips_mv:
+            step = trips_mv[code] - trips_mv[code - 1]
+        predicted = trips_mv[code] + step
     # the table goes out first, so a failed figure below still leaves it in the log
-    print("trip points, mV: " + " ".join(f"{code}:{value:.2f}" for code, value in sorted(offsets_mv.items())), flush=True)
-    figures = signals.guard_figures(offsets_mv, balance, GUARD, SPAN, WINDOW)
+    print("trip points, mV: " + " ".join(f"{code}:{value:.2f}" for code, value in sorted(trips_mv.items())), flush=True)
+    figures = signals.guard_figures(trips_mv, balance, GUARD, SPAN, WINDOW)
 
     # OTHER LATCH'S CODE AND FORCED HISTORY
     # Read at latch A's final code; a forced trip before each decision shows any memory of the last one.
     final = min(balance + GUARD, 31)
-    quiet = crossing(run, resistance, offsets, final, 0, offsets_mv[final], NEIGHBOUR_SLOPE_MV)
+    quiet = crossing(run, resistance, offsets, final, 0, trips_mv[final], NEIGHBOUR_SLOPE_MV)
     busy = crossing(run, resistance, offsets, final, 31, quiet, NEIGHBOUR_SLOPE_MV)
-    after_quiet = crossing(run, resistance, offsets, final, code_b, offsets_mv[final], FINE_SLOPE_MV, force=False)
+    after_quiet = crossing(run, resistance, offsets, final, code_b, trips_mv[final], FINE_SLOPE_MV, force=False)
     after_trip = crossing(run, resistance, offsets, final, code_b, after_quiet, FINE_SLOPE_MV, force=True)
 
     result = {
         "lsb_mv": figures["lsb"],
         "step_balance_mv": figures["step_balance"],
-        "step_low_mv": offsets_mv[balance - 3] - offsets_mv[balance - 4],
-        "step_high_mv": offsets_mv[balance + 12] - offsets_mv[balance + 11],
+        "step_low_mv": trips_mv[balance - 3] - trips_mv[balance - 4],
+        "step_high_mv": trips_mv[balance + 12] - trips_mv[balance + 11],
         "guard_slope_mv": figures["guard_slope"],
         "guard_slope_code": figures["guard_slope_code"],
         "guard_low_mv": figures["guard_low"],
@@ -94,7 +94,7 @@ def main():
         "cycles": run.reached / PERIOD,
         "early_trips": len(early),
     }
-    result.update({f"offset_{code:02d}_mv": value for code, value in sorted(offsets_mv.items())})
+    result.update({f"offset_{code:02d}_mv": value for code, value in sorted(trips_mv.items())})
     report(result, [
         "latch A, well-referred, read on slow well ramps three decisions or more after each code change",
         f"latch B held at its own calibrated code {code_b} while A is measured; lsb_mv is the mean step over the guard above the trip code",

@@ -15,7 +15,7 @@ def main():
 
     # TRIMMED
     # The well's offset is read at each latch's last search read, with no current since the start.
-    offsets = {latch: run.offsets(latch, run.last_read[latch])[latch] for latch in "ab"}
+    offsets = run.rest_offsets()
     settled = max(run.first_steady(latch) for latch in "ab")
     reading = run.ramp("ab", settled, resistance, SLOPE_MV, offsets, lead=LEAD)
     trimmed, last = reading.levels, reading.last
