@@ -43,6 +43,8 @@ Xlal ALARM VDDF 0 load
 .tran 100p 5612.5n 0 0.25n
 
 .control
+* One OpenMP thread: a second one took 1.8 times the CPU time and saved no wall time.
+set num_threads=1
 run
 set wr_singlescale
 set wr_vecnames

@@ -21,6 +21,8 @@ Xfolw VDD 0 VBP VBPC VDD WELL INW follower
 Xfolr VDD 0 VBP VBPC VDD LGND INR follower
 
 .control
+* One OpenMP thread: a second one took 1.8 times the CPU time and saved no wall time.
+set num_threads=1
 * MARGIN OVER SATURATION
 * Each margin is |Vds| less |Vdsat| of the device's own operating point, in mV.
 define margin(vds, vdsat) 1e3*(abs(vds) - abs(vdsat))

@@ -48,6 +48,8 @@ Xlal ALARM VDDF 0 load
 .tran 25p {tstop}
 
 .control
+* One OpenMP thread: a second one took 1.8 times the CPU time and saved no wall time.
+set num_threads=1
 run
 set wr_singlescale
 set wr_vecnames

@@ -324,3 +324,34 @@ def test_strongarm_crossing_counts_a_trip_made_by_the_code_step():
     found = strongarm.crossing(run, 10e3, {"a": 1.5, "b": 1.5}, 18, 20, 33.0, 1.0, early=early)
     assert found == pytest.approx(linear(12)(18), abs=0.5)
     assert early == [0]
+
+
+def convergence_bench(threshold):
+    fake = bench.ChannelBench.__new__(bench.ChannelBench)
+    made = []
+
+    def transient(code_a, code_b, current=0.0, max_step=bench.MAX_STEP):
+        made.append(FakeTransient({"a": lambda code: threshold, "b": lambda code: threshold},
+                                  {"a": code_a, "b": code_b}, current))
+        return made[-1]
+
+    fake.transient = transient
+    return fake, made
+
+
+def test_convergence_reads_a_rising_ramp_from_above_or_below():
+    from doowell import convergence
+    for start, runs in ((38.6, 1), (40.9, 2), (43.5, 3)):
+        fake, made = convergence_bench(40.0)
+        level, band = convergence.trip_point(fake, 10e3, start, 0.25)
+        assert level == pytest.approx(40.0, abs=0.13)
+        assert band == 0.0 and len(made) == runs
+        assert made[-1].current[-1][1] > made[-1].current[0][1]
+
+
+def test_convergence_fails_when_every_start_trips():
+    from doowell import convergence
+    fake, made = convergence_bench(-100.0)
+    with pytest.raises(bench.NoTripPoint):
+        convergence.trip_point(fake, 10e3, 40.0, 0.25)
+    assert len(made) == convergence.STARTS
