@@ -6,15 +6,17 @@ TOP_CODE = 31  # code in force from reset
 GUARD = 9  # codes added to a confirmed trip
 CONFIRM = 4  # reads between a trip and its confirming read
 DISCARD = 2  # reads dropped after the settle count
-SETTLE = 8  # cycles after EN rises before the first read, outside this model
-FINAL_READS = 2  # reads after the stop before CAL_DONE may rise
+SETTLE = 8  # cycles after the synchronised release before the first read, outside this model
+SYNC = 2  # cycles of the synchroniser on the release of RST_N and EN, outside this model
+CHECK = 3  # reads at c - 1 in the final check, the last of which must trip
+QUIET = 2  # reads at c + G after the check's trip, each of which must be quiet
 
 # PARAMETER RANGES
-# The RTL holds GUARD in 5 bits, the held count in 3 and the discard count in 2, and a held count of 0
-# means stepping, so parameters outside these ranges would not mean what they say there.
-_GUARD_RANGE = range(0, TOP_CODE + 1)
-_CONFIRM_RANGE = range(1, 8)
-_DISCARD_RANGE = range(0, 4)
+# The RTL's elaboration check allows these ranges, and sizes its counters from the parameters.
+_GUARD_RANGE = range(1, TOP_CODE + 1)
+_CONFIRM_RANGE = range(1, 16)
+_DISCARD_RANGE = range(0, 16)
+_CHECK_RANGE = range(1, 8)
 
 
 class SearchError(ValueError):
@@ -41,10 +43,12 @@ def _decision(trip):
 
 
 class LatchSearch:
-    """The trim search of one latch from its first discarded read on, as next_search() in the RTL.
+    """The trim search of one latch from its first discarded read on, up to its stop, as the RTL's
+    SEARCHING phase.
 
     A bench reads code before each decision and passes the decision to read(). The RTL always starts
-    at TOP_CODE, and start lets a bench begin lower.
+    at TOP_CODE, and start lets a bench begin lower. The stop's code is the calibrator's final code;
+    the final check that follows in the RTL (FinalCheck) moves the code and comes back to it.
     """
 
     def __init__(self, start=TOP_CODE, guard=GUARD, confirm=CONFIRM, discard=DISCARD):
@@ -56,7 +60,6 @@ class LatchSearch:
         self._discarded = 0
         self._held = 0  # reads since an unconfirmed trip, 0 while stepping
         self._stopped = False
-        self._final_reads = 0
         self._error = False
         self._trip_code = None
         self.reads = 0  # reads taken so far, discarded ones included
@@ -85,16 +88,6 @@ class LatchSearch:
         """The code once the search has stopped, else None."""
         return self._code if self._stopped else None
 
-    @property
-    def final_reads(self):
-        """Reads taken after the search stopped, counted up to FINAL_READS as the RTL counts them."""
-        return self._final_reads
-
-    @property
-    def final(self):
-        """True once the latch's part of the calibrator's both_final holds."""
-        return self._stopped and self._final_reads == FINAL_READS
-
     def _step_down(self):
         self._held = 0
         if self._code == 0:
@@ -118,8 +111,7 @@ class LatchSearch:
         """Take one read's decision, made at the code in force, and return the code for the next read."""
         trip = _decision(trip)
         if self._stopped:
-            if self._final_reads != FINAL_READS:
-                self._final_reads += 1
+            pass
         elif self._discarded != self.discard:
             self._discarded += 1
         elif self._held == 0:
@@ -157,3 +149,158 @@ def search(trips, start=TOP_CODE, guard=GUARD, *, confirm=CONFIRM, discard=DISCA
     if not latch.stopped:
         raise IncompleteSearch(f"{len(codes)} reads end before the search stops, at code {latch.code}")
     return (latch.final_code, latch.trip_code, latch.error), codes
+
+
+# FINAL CHECK
+WAITING = "waiting"
+CHECK_LOW = "check_low"
+CHECK_QUIET = "check_quiet"
+FINISHED = "finished"
+
+
+class FinalCheck:
+    """The final check of one latch after its search has stopped, as the RTL's phases after SEARCHING.
+
+    The latch holds its stop code until both latches have stopped. A latch in error (no trip down to
+    code 0, or a trip above TOP_CODE - guard) then finishes at its bounding code. Any other latch
+    goes to c - 1, one code below its confirmed trip code c (code 0 for a trip at 0), for `check`
+    reads, the last of which must trip, and then back to c + guard for QUIET reads, each of which must
+    be quiet. A failure sets error. The code once finished is the search's final code.
+    """
+
+    def __init__(self, search, check=CHECK):
+        if not search.stopped:
+            raise SearchError("the final check starts once the search has stopped")
+        self.check = _integer("check", check, _CHECK_RANGE)
+        self.final_code = search.final_code
+        self.trip_code = search.trip_code
+        self._code = search.final_code
+        self._error = search.error
+        self._phase = WAITING
+        self._count = 0
+        self.reads = 0
+
+    @property
+    def code(self):
+        """The code in force at the next read."""
+        return self._code
+
+    @property
+    def error(self):
+        return self._error
+
+    @property
+    def phase(self):
+        return self._phase
+
+    @property
+    def finished(self):
+        return self._phase == FINISHED
+
+    def read(self, trip, other_stopped):
+        """Take one read's decision; other_stopped says that the other latch's search has stopped."""
+        trip = _decision(trip)
+        if self._phase == WAITING:
+            if other_stopped:
+                self._count = 0
+                if self._error:
+                    self._phase = FINISHED
+                else:
+                    self._code = max(self.trip_code - 1, 0)
+                    self._phase = CHECK_LOW
+        elif self._phase == CHECK_LOW:
+            if self._count != self.check - 1:
+                self._count += 1
+            else:
+                self._error = self._error or not trip
+                self._code = self.final_code
+                self._count = 0
+                self._phase = CHECK_QUIET
+        elif self._phase == CHECK_QUIET:
+            self._error = self._error or trip
+            if self._count != QUIET - 1:
+                self._count += 1
+            else:
+                self._phase = FINISHED
+        self.reads += 1
+        return self._code
+
+    def __repr__(self):
+        return f"FinalCheck(code={self._code}, phase={self._phase}, count={self._count}, error={self._error})"
+
+
+class Latch:
+    """One latch of the calibrator read by read from its first discarded read: its search, then its check."""
+
+    def __init__(self, guard=GUARD, confirm=CONFIRM, discard=DISCARD, check=CHECK):
+        self.search = LatchSearch(TOP_CODE, guard, confirm, discard)
+        self.check = _integer("check", check, _CHECK_RANGE)
+        self.final_check = None
+        self.reads = 0
+        self.finish_read = None  # index of the read that finished the check
+
+    @property
+    def code(self):
+        return self.search.code if self.final_check is None else self.final_check.code
+
+    @property
+    def stopped(self):
+        return self.search.stopped
+
+    @property
+    def phase(self):
+        return "searching" if self.final_check is None else self.final_check.phase
+
+    @property
+    def error(self):
+        return self.search.error if self.final_check is None else self.final_check.error
+
+    @property
+    def finished(self):
+        return self.final_check is not None and self.final_check.finished
+
+    def read(self, trip, other_stopped):
+        if self.final_check is None:
+            self.search.read(trip)
+            if self.search.stopped:
+                self.final_check = FinalCheck(self.search, self.check)
+        else:
+            self.final_check.read(trip, other_stopped)
+        if self.finished and self.finish_read is None:
+            self.finish_read = self.reads
+        self.reads += 1
+        return self.code
+
+
+class Calibration:
+    """Both latches in the calibrator's order of reads: latch A's read k at the falling edge, then
+    latch B's read k at the next rising edge. CAL_DONE rises at the rising edge after both finish.
+    """
+
+    def __init__(self, **parameters):
+        self.latches = {"a": Latch(**parameters), "b": Latch(**parameters)}
+
+    def read(self, latch, trip):
+        a, b = self.latches["a"], self.latches["b"]
+        expected = "a" if a.reads == b.reads else "b"
+        if latch != expected:
+            raise SearchError(f"latch {expected} reads next, not latch {latch}")
+        other = b if latch == "a" else a
+        return self.latches[latch].read(trip, other.stopped)
+
+    @property
+    def done(self):
+        return all(latch.finished for latch in self.latches.values())
+
+    @property
+    def error(self):
+        return any(latch.error for latch in self.latches.values())
+
+    def done_cycle(self):
+        """Rising edges after the first read's settle count at which CAL_DONE rises: latch A's read k
+        falls after rising edge k and latch B's read k is rising edge k + 1, which CAL_DONE's flop sees
+        at the next rising edge."""
+        a, b = self.latches["a"].finish_read, self.latches["b"].finish_read
+        if a is None or b is None:
+            return None
+        return max(a + 1, b + 2)

@@ -8,7 +8,9 @@ BENCH = ROOT / "tests" / "cases" / "calibrator_tb.sv"
 SOURCES = [BENCH, ROOT / "rtl" / "calibrator.sv"]
 CASES = [
     "normal", "false_trip", "long_strike", "no_trip", "trip_high", "guard_limit",
-    "guard_fit", "longest", "en_cycle", "en_restart", "reset_mid",
+    "guard_fit", "longest", "a_first", "b_first", "strike_one_a", "strike_two_a", "strike_two_b",
+    "check_quiet_a", "check_quiet_b", "late_trip_a", "late_trip_b", "both_errors",
+    "en_cycle", "en_restart", "reset_mid", "en_mid_check", "reset_mid_check", "sync_release",
 ]
 
 

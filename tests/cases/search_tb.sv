@@ -3,7 +3,13 @@
 module search_tb;
 
     localparam real PERIOD = 25.0;
+    localparam int SYNC = 2;       // rising edges of the release synchroniser
+`ifdef CAL_SETTLE
+    localparam int SETTLE = `CAL_SETTLE;
+`else
     localparam int SETTLE = 8;
+`endif
+    localparam int START = SYNC + SETTLE;
     localparam int SPARE_CYCLES = 16;
 
     logic       CLK = 1'b0;
@@ -14,7 +20,12 @@ module search_tb;
     logic [4:0] TRIMA, TRIMB;
     logic       CLR, CAL_DONE, CAL_ERR;
 
+    // CAL_PARAMETERS overrides the calibrator's parameters, and CAL_SETTLE must then give its SETTLE.
+`ifdef CAL_PARAMETERS
+    calibrator #(`CAL_PARAMETERS) dut (.*);
+`else
     calibrator dut (.*);
+`endif
 
     always #(PERIOD / 2) CLK = ~CLK;
 
@@ -24,9 +35,11 @@ module search_tb;
     int rises = 0;          // posedges since EN rose
     int done_cycle = -1;
     int unstable = 0;
+    int early_clr = 0;      // edges at which CLR is low while CAL_DONE is still low
     realtime last_rise = -1.0, last_fall = -1.0;
 
-    // A stopped latch ignores its TRIP, so TRIP is unknown once the recorded decisions run out.
+    // A latch whose check has finished ignores its TRIP, so TRIP is unknown once the recorded
+    // decisions run out.
     function automatic logic decision(input string decisions, input int k);
         if (k >= decisions.len())
             return 1'bx;
@@ -34,18 +47,19 @@ module search_tb;
     endfunction
 
     // READS AND DECISIONS
-    // The settle count is reached at posedge SETTLE after EN rises, so latch A's read k is the falling
-    // edge after posedge SETTLE + k and latch B's read k is posedge SETTLE + 1 + k. A decision is
-    // applied 2 ns after the other edge, where the latch decides.
+    // The synchroniser releases at posedge SYNC after EN rises and the settle count is reached at
+    // posedge START = SYNC + SETTLE, so latch A's read k is the falling edge after posedge START + k
+    // and latch B's read k is posedge START + 1 + k. A decision is applied 2 ns after the other
+    // edge, where the latch decides.
     always @(posedge CLK) begin
         int k;
         last_rise = $realtime;
         if (enabled) begin
             rises++;
-            k = rises - SETTLE - 1;
+            k = rises - START - 1;
             if (k >= 0 && k < reads_b)
                 $display("READ B %0d code=%0d trip=%b", k, TRIMB, TRIPB);
-            k = rises - SETTLE;
+            k = rises - START;
             if (k >= 0)
                 TRIPA <= #2 decision(decisions_a, k);
         end
@@ -55,7 +69,7 @@ module search_tb;
         int k;
         last_fall = $realtime;
         if (enabled) begin
-            k = rises - SETTLE;
+            k = rises - START;
             if (k >= 0 && k < reads_a)
                 $display("READ A %0d code=%0d trip=%b", k, TRIMA, TRIPA);
             if (k >= 0)
@@ -68,6 +82,12 @@ module search_tb;
     always @(TRIMB) if (enabled && $realtime != last_rise) unstable++;
 
     always @(posedge CAL_DONE) if (enabled && done_cycle < 0) done_cycle = rises;
+
+    // CLR must fall with CAL_DONE and never before it.
+    always @(CLK) begin
+        #1;
+        if (CLR !== 1'b1 && CAL_DONE !== 1'b1) early_clr++;
+    end
 
     function automatic string outputs();
         return $sformatf("CAL_DONE=%b CAL_ERR=%b TRIMA=%0d TRIMB=%0d CLR=%b",
@@ -86,7 +106,7 @@ module search_tb;
             if (decisions_b[i] != "0" && decisions_b[i] != "1") $fatal(1, "+B holds %s", decisions_b);
         reads_a = decisions_a.len();
         reads_b = decisions_b.len();
-        limit = SETTLE + 1 + (reads_a > reads_b ? reads_a : reads_b) + SPARE_CYCLES;
+        limit = START + 1 + (reads_a > reads_b ? reads_a : reads_b) + SPARE_CYCLES;
 
         // Reset with the clock running, release, then EN high, each away from the clock edges.
         repeat (4) @(posedge CLK);
@@ -101,6 +121,7 @@ module search_tb;
         repeat (8) @(posedge CLK);
         #1 $display("HOLD %s", outputs());
         $display("UNSTABLE %0d", unstable);
+        $display("EARLY_CLR %0d", early_clr);
         $finish;
     end
 
