@@ -5,7 +5,9 @@ folder, then times the routed database at the slow and the fast corner, one corn
 the design's SDC, the 5% derate and the extracted parasitics (rtl/flow/timing.tcl). Prints
 setup_slack_ns and hold_slack_ns (the worse corner), route_violations (the detailed router's DRC
 count and antenna-violating nets) and leakage_nw (the flow's power report of the final netlist at
-the fast corner, Liberty figures). Any failure exits non-zero and prints no figure.
+the fast corner, Liberty figures). The routed netlist then runs the calibrator's own test
+(tests/cases/calibrator_tb.sv) and the reset test in Icarus with the kit's cell models, and any
+failure or unknown output there fails the bench. Any failure exits non-zero and prints no figure.
 """
 import json
 import math
@@ -16,6 +18,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from . import reset
+
 ROOT = Path(__file__).resolve().parent.parent
 FLOW_DIR = ROOT / "rtl" / "flow"
 WORK = ROOT / "build" / "flow"
@@ -24,6 +28,8 @@ CORES = 2
 LIB_DIR = "sky130A/libs.ref/sky130_fd_sc_hd/lib"
 CORNERS = {"slow": "sky130_fd_sc_hd__ss_n40C_1v60.lib", "fast": "sky130_fd_sc_hd__ff_100C_1v95.lib"}
 LEAKAGE_CORNER = "fast"
+CELL_MODELS = "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
+GATE_OPTIONS = ("-DFUNCTIONAL", "-DUNIT_DELAY=#0.1")
 
 
 class FlowError(RuntimeError):
@@ -127,6 +133,26 @@ def leakage_w(report_text, corner=LEAKAGE_CORNER):
     return float(total.group(3))
 
 
+def gate_level(env, results, work=WORK):
+    """Failures of the calibrator test and unknown outputs of the reset test on the routed netlist."""
+    models = Path(env["PDK_ROOT"]) / CELL_MODELS
+    netlist = [results / "6_final.v", models / "primitives.v", models / "sky130_fd_sc_hd.v"]
+    figures, _ = reset.run(work / "gate_reset", [reset.SOURCES[0]] + netlist, GATE_OPTIONS)
+    image = work / "gate_calibrator" / "calibrator_tb.vvp"
+    image.parent.mkdir(parents=True, exist_ok=True)
+    compiled = subprocess.run([tool("iverilog"), "-g2012", *GATE_OPTIONS, "-o", str(image),
+                               str(ROOT / "tests" / "cases" / "calibrator_tb.sv")] + [str(path) for path in netlist],
+                              capture_output=True, text=True)
+    if compiled.returncode != 0:
+        raise FlowError(f"the routed netlist did not compile in Icarus:\n{compiled.stderr[-2000:]}")
+    ran = subprocess.run([tool("vvp"), "-n", str(image)], capture_output=True, text=True, timeout=600)
+    (image.parent / "calibrator_tb.log").write_text(ran.stdout + ran.stderr)
+    failures = re.findall(r"^failures = (\d+)$", ran.stdout, re.MULTILINE)
+    if ran.returncode != 0 or len(failures) != 1:
+        raise FlowError(f"the calibrator test on the routed netlist did not finish ({ran.returncode})")
+    return {"gate_failures": int(failures[0]), "gate_unknown_outputs": figures["unknown_outputs"]}
+
+
 def run(work=WORK):
     env = environment()
     for name in ("yosys", "openroad"):
@@ -143,6 +169,10 @@ def run(work=WORK):
         "route_violations": route_violations(paths["logs"], paths["reports"]),
         "leakage_nw": leakage_w((paths["reports"] / "6_finish.rpt").read_text()) * 1e9,
     }
+    gates = gate_level(env, paths["results"], work)
+    if any(gates.values()):
+        raise FlowError(f"the routed netlist fails in Icarus: {gates}")
+    figures.update(gates)
     notes = [f"{corner}: setup {slacks['setup_slack_ns']:.4f} ns, hold {slacks['hold_slack_ns']:.4f} ns"
              for corner, slacks in timing.items()]
     notes.append(f"leakage_nw is the flow's report_power of the final netlist at the {LEAKAGE_CORNER} corner "
@@ -153,7 +183,7 @@ def run(work=WORK):
 def main():
     try:
         figures, notes = run()
-    except (FlowError, OSError, subprocess.SubprocessError) as error:
+    except (FlowError, reset.ResetTestError, OSError, subprocess.SubprocessError) as error:
         print(f"flow failed: {error}", file=sys.stderr)
         return 1
     for note in notes:

@@ -14,7 +14,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = [ROOT / "tests" / "cases" / "reset_tb.sv", ROOT / "rtl" / "calibrator.sv"]
 SEQUENCES = 4  # calibrations that the bench must see complete
-MIN_SAMPLES = 400  # samples of the outputs that a whole run takes (563 when written)
+MIN_SAMPLES = 400  # samples of the outputs that a whole run takes (561 when written)
 
 
 class ResetTestError(RuntimeError):
@@ -28,11 +28,14 @@ def tool(name):
     return path
 
 
-def run(directory, sources=SOURCES):
-    """The bench's figures, and the lines of unknown samples, from one compile and run in directory."""
+def run(directory, sources=SOURCES, options=()):
+    """The bench's figures, and the lines of unknown samples, from one compile and run in directory.
+
+    sources may put a netlist and its cell models in place of the RTL; options go to iverilog."""
     directory.mkdir(parents=True, exist_ok=True)
     image = directory / "reset_tb.vvp"
-    compiled = subprocess.run([tool("iverilog"), "-g2012", "-o", str(image)] + [str(source) for source in sources],
+    compiled = subprocess.run([tool("iverilog"), "-g2012", *options, "-o", str(image)]
+                              + [str(source) for source in sources],
                               capture_output=True, text=True)
     if compiled.returncode != 0 or not image.exists():
         raise ResetTestError(f"iverilog failed ({compiled.returncode}):\n{compiled.stdout}{compiled.stderr}")

@@ -47,10 +47,10 @@ def test_a_failed_compile_fails(tmp_path):
 
 
 @pytest.mark.parametrize("output", [
-    "samples = 563\ncompleted = 3 of 4\nunknown_outputs = 0\n",
+    "samples = 561\ncompleted = 3 of 4\nunknown_outputs = 0\n",
     "samples = 12\ncompleted = 4 of 4\nunknown_outputs = 0\n",
-    "samples = 563\ncompleted = 4 of 4\n",
-    "samples = 563\ncompleted = 4 of 4\nunknown_outputs = 1\n",
+    "samples = 561\ncompleted = 4 of 4\n",
+    "samples = 561\ncompleted = 4 of 4\nunknown_outputs = 1\n",
 ])
 def test_an_unfinished_or_garbled_run_fails(output):
     with pytest.raises(reset.ResetTestError):

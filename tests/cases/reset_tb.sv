@@ -25,8 +25,8 @@ module reset_tb;
     always #(PERIOD / 2) CLK = ~CLK;
 
     // MONITOR
-    // Once RST_N has been asserted, every output is sampled 1 ns after each clock edge and 0.1 ns
-    // after each change of an input.
+    // Once RST_N has been asserted, every output is sampled 1 ns after each clock edge and after
+    // each change of an input, which leaves a routed netlist with unit delays time to settle.
     bit armed = 1'b0;
     int unknown = 0;
     int samples = 0;
@@ -46,7 +46,7 @@ module reset_tb;
     end
 
     always @(RST_N, EN, TRIPA, TRIPB) begin
-        #0.1;
+        #1;
         if (armed) sample("input");
     end
 
@@ -60,7 +60,7 @@ module reset_tb;
     // SEQUENCES
     task automatic assert_reset();
         #3 RST_N = 1'b0;
-        #0.05 armed = 1'b1;
+        armed = 1'b1;
         known_trips = 1'b0;
     endtask
 
@@ -71,8 +71,9 @@ module reset_tb;
         repeat (4) @(posedge CLK);
         #5 EN = 1'b1;
         #2 RST_N = 1'b1;
-        repeat (SYNC + SETTLE + DISCARD) @(posedge CLK);
-        known_trips = 1'b1;
+        // Known from the decision that the first counted read takes, between the edges.
+        repeat (SYNC + SETTLE + DISCARD - 1) @(posedge CLK);
+        #1 known_trips = 1'b1;
         while (CAL_DONE !== 1'b1 && cycles < LIMIT_CYCLES) begin
             @(posedge CLK);
             cycles++;
@@ -109,8 +110,8 @@ module reset_tb;
         known_trips = 1'b0;
         repeat (5) @(posedge CLK);
         #4 EN = 1'b1;
-        repeat (SYNC + SETTLE) @(posedge CLK);
-        known_trips = 1'b1;
+        repeat (SYNC + SETTLE - 1) @(posedge CLK);
+        #1 known_trips = 1'b1;
         repeat (4) @(posedge CLK);
         completed += (CLR === 1'b0 && CAL_DONE === 1'b1);
 
