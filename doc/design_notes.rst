@@ -862,9 +862,103 @@ MIM capacitor of 30.7 um by 30.7 um gives the 2.0 pF (1.997 pF measured at 1 MHz
 Calibration length
 ------------------
 
-The plan's 40 cycles leave out the settle count after EN and the register before CAL_DONE. The
-calibrator's longest case, both latches tripping only at code 0, takes about 50 cycles in its Icarus
-test, against 64. The channel at tt calibrates in 37.8 cycles.
+The plan's 40 cycles leave out the settle count after EN and the register before CAL_DONE. With the
+synchroniser and the final check (below), the calibrator's longest case, both latches tripping only
+at code 0, takes 56 cycles from the release of RST_N in its Icarus test, against 64 (it took about
+50 before them). The channel at tt calibrated in 37.8 cycles before them and in 43.8 cycles with
+them (``channel.cal_cycles``, ``signoff sim`` at tt on commit 30ba479), with no idle alarm, no wake
+alarm and ``works = 1``, so the check's trip at c - 1 did not reach the alarm.
+
+Calibrator: final check, synchroniser and flow
+----------------------------------------------
+
+**Final check (DR-15, DR-20).** A latch whose search stops holds c + G, or its bounding code if it
+is in error, until the other latch has stopped too. At its next read each latch not in error goes to
+c - 1 (code 0 for a trip at 0) and holds it for three reads, the last of which must trip; it then
+returns to c + G, and its next two decisions must be quiet. Any failure sets CAL_ERR. CLR falls and
+CAL_DONE rises at the rising edge after both latches have finished, so the output latch holds a
+quiet decision, not the check's trip, when the alarm is released. A latch in error skips the check
+and keeps G or 31. The plan reads c - 1 once; the RTL reads it three times (parameter ``CHECK``, 1
+to 7, where 1 is the plan's single read) and judges the third, because the first decision after a
+code step is not steady: a step of every bit moved it by up to 5.75 mV (ff_hot, Search read by
+read), about a code, towards a trip for a step down, and the check steps ten codes down. A single
+read could then pass a confirm that a strike made two codes above the true trip code, which breaks
+the plan's bound of one code for a single strike. The two extra reads cost two cycles.
+
+The calibrator test now covers a pass with either latch stopping first, strikes through the confirm
+one code above the trip (passes, final code one higher) and two codes above (CAL_ERR), a latch quiet
+at c - 1, a latch that trips at c + G in the quiet reads, both latches in error, and EN or RST_N
+dropped during the check, with a model of the alarm latch that must stay low after every calibration
+without error. Skipping the quiet reads in the RTL fails three of its cases. The search test
+compares the RTL with ``doowell/calibrator.py`` read by read to the end of both checks, on the same
+kinds of sequence, with the judged read quiet, or only the earlier reads quiet (which passes).
+``LatchSearch`` still stops at the stop's code, which the benches take; ``FinalCheck`` and
+``Calibration`` model the check and both latches in the RTL's order of reads.
+
+**Synchroniser and counters (DR-16).** RST_N clears two flops and RST_N with EN clears two more, at
+once, and each pair releases on the second rising edge. The first pair resets the searches and
+CAL_DONE, the second the settle count and CLR, so EN low still raises CLR at once and CLR falls 11
+rising edges after EN rises (2 + SETTLE + 1). Every counter is sized by ``$clog2`` of its parameter,
+and a parameter out of range (GUARD 1 to 31, CONFIRM 1 to 15, DISCARD 0 to 15, SETTLE 0 to 255,
+CHECK 1 to 7) stops elaboration: an ``$error`` in a generate block stops Icarus 13 and slang, and an
+``initial $fatal`` in the same block stops Icarus 12, which skips elaboration tasks without a word.
+The search test runs the RTL with GUARD 11, CONFIRM 8, DISCARD 3, SETTLE 16 and CHECK 1 against the
+model, which the cast widths of the first cut could not count.
+
+**Reset test.** ``python3 -m doowell.reset`` (bench ``reset``) runs ``tests/cases/reset_tb.sv`` in
+Icarus with the clock running from time 0 and RST_N, EN, TRIPA and TRIPB unknown at the start. It
+asserts reset at power-up, mid-search and with EN low, keeps the trips unknown through reset, the
+synchroniser, the settle count and the first discarded read, and samples every output 1 ns after
+each clock edge and each input change once reset has been asserted: 0 unknown samples of 561, four
+calibrations completed. A reset of CAL_DONE that waits for the clock gives 2. A missing simulator,
+a failed compile or run, or fewer than four completed calibrations fails the bench with no figure.
+The routed netlist with the kit's cell models gave 0 too (below); it found that the bench had
+left TRIPA unknown at the first counted read, which the RTL's ``if`` had taken as quiet.
+
+**Flow.** ``python3 -m doowell.flow`` (bench ``flow``, files in ``rtl/flow/``) runs the stock
+OpenROAD-flow-scripts in ``$FLOW_HOME`` (OpenROAD 26Q2, Yosys 0.69 with ``read_slang`` through
+``SYNTH_HDL_FRONTEND = slang``) on sky130hd in a clean ``build/flow``, on 2 cores. It gives the flow
+CORNERS = slow fast with ss_n40C_1v60 and ff_100C_1v95, a 25 ns clock, a 5% derate (early 0.95,
+late 1.05) and margins of 0.3 ns for setup and 0.1 ns for hold. The flow writes its SDC again after
+each stage without ``set_timing_derate``, so the derate sits in ``rtl/flow/derate.tcl``, which the
+flow sources after every read of its SDC (``LAYER_PARASITICS_FILE``, after the platform's
+``setRC.tcl``). The constraints: TRIPA and TRIPB settle 6 ns after their latch's edge, each code must
+reach its pins within 3 ns of the edge that sets it (inside the other latch's TAKE window), clock
+uncertainty 0.25 ns for setup and 0.05 ns for hold, and RST_N and EN are false paths, since they
+reach only the synchronisers' asynchronous clears (the synchronisers' outputs are timed for
+recovery and removal). The bench then times ``6_final.odb`` with ``6_final.spef`` one corner at a
+time with the design's SDC and the derate (``rtl/flow/timing.tcl``), takes the router's DRC count
+and antenna-violating nets, and runs the calibrator test and the reset test on ``6_final.v`` with
+the kit's cell models in Icarus; any failure or unknown output there fails the bench.
+
+Figures from ``signoff sim signoff/doowell.toml flow --corner tt`` on commit 9e7cd98:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - setup slack, slow corner (the TRIMA outputs' 3 ns), ``flow_setup``
+     - 0.346 ns (fast corner 2.06 ns)
+   * - hold slack, fast corner, ``flow_hold``
+     - 0.124 ns (slow corner 0.146 ns)
+   * - router violations and antenna nets, ``flow_route``
+     - 0
+   * - cells after synthesis, flops
+     - 415, 53 (3,603 um2)
+   * - calibrator test and reset test on the routed netlist
+     - 0 failures, 0 unknown outputs
+   * - leakage at ff_100C_1v95, the flow's ``report_power`` on the final netlist (Liberty figures)
+     - 4,290 nW, about 2.2 uA at 1.95 V and 100 C
+   * - CPU time of the bench
+     - 219 s (user and system), 163 s of wall time on 2 cores
+
+The resizer first buffered the ports with a 0.6 ns delay buffer (``clkdlybuf4s15``), which left the
+code outputs 0.10 ns of setup slack at the slow corner; ``BUFFER_PORTS_ARGS`` now names
+``buf_2``. The calibrator's leakage, 4.3 uW, is reported beside the channel's leakage row (200 nA,
+which covers the channel only) in the datasheet, as the plan says (DR-17). It is about ten times
+that row's whole limit: 53 flops give about 2 uW of it and the gates the rest (the cells'
+state-averaged Liberty leakage, summed by hand).
 
 Co-simulation
 -------------
@@ -1020,6 +1114,14 @@ that the per-bench budgets would be reset from.
      - a few runs each
      - not timed
      - 1,200 with the logic benches
+   * - reset
+     - one Icarus run
+     - under 1
+     - in the 1,200 above
+   * - flow
+     - the stock flow on 2 cores, two timing runs and two Icarus runs of the routed netlist
+     - 219 (163 s of wall time, machine shared with one ngspice run)
+     - in the 1,200 above
 
 A steady cycle of the channel at tt cost 2.37 CPU seconds with the extracted core and trtol 1, 1.31 s
 with the extracted core and trtol 7, 2.21 s with the schematic core and trtol 1 and 1.04 s with the

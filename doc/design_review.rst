@@ -40,7 +40,7 @@ it. Where no bench covers a finding yet, the table says so and the open item is 
      - breaks function
      - Codes reset to 31 and CLR to 1 asynchronously, and the first two reads of each latch are
        discarded.
-     - calibrator test (reset case), channel bench; the Icarus reset test is not built yet
+     - calibrator test (reset case), channel bench, Icarus reset test (``logic_reset`` row)
    * - DR-5
      - A strike during the search trips both latches and raises the threshold with no flag.
      - security margin
@@ -134,21 +134,30 @@ it. Where no bench covers a finding yet, the table says so and the open item is 
    * - DR-15
      - A disturbance that covers a trip and its confirm leaves a raised threshold with no flag.
      - security, silent loss of sensitivity
-     - Not built yet. The calibrator's final check at c - 1 and at the final code comes with the
-       logic work.
-     - pending (``logic_bench``)
+     - Once both searches stop, each latch holds c - 1 for three reads, the last of which must trip,
+       then c + G for two reads that must be quiet; otherwise CAL_ERR. The first decision after the
+       ten-code step can trip up to about a code low, so the steady third one is judged. A strike
+       that passes the confirm one code above the trip passes the check; two codes above, it sets
+       CAL_ERR.
+     - calibrator test (strikes one and two codes above, no trip at c - 1, a trip in the quiet
+       reads, both latches); search model against the RTL; the logic bench's strike at every cycle
+       is pending (``logic_bench``)
    * - DR-16
      - RST_N and EN reach the flops with no synchroniser, and counters are cast to fixed widths.
      - margin risk on the flow and on reuse
-     - Not built yet. The synchroniser and parameter-sized counters come with the logic work.
-     - pending (``reset_test``, ``flow``)
+     - RST_N, and RST_N with EN, release through two flops each (asynchronous assertion); counters
+       are sized by $clog2 of their parameters, and a parameter out of range stops elaboration in
+       Icarus and slang.
+     - reset test (``logic_reset``), flow (``flow_setup``, ``flow_hold``), search test with CONFIRM
+       8 and SETTLE 16, elaboration test
    * - DR-17
      - leakage drove CLR low while the calibrator holds it high with EN low, and the channel test's
        constant supply current could not catch a wrong power window.
      - wrong state on leakage, weak test on power
      - leakage drives CLR high. The channel test gives calibration, idle and strike different supply
-       currents. The calibrator's own leakage comes from the flow later.
-     - leakage bench; channel test
+       currents. The calibrator's own leakage, 4.29 uW at ff_100C_1v95 from the flow's power report
+       on the final netlist, is printed beside the channel's (``flow.leakage_nw``).
+     - leakage bench; channel test; flow bench
    * - DR-18
      - Large units grow the gate load on INW and INR and slow the followers' recovery.
      - breaks neighbour_kick
@@ -165,8 +174,10 @@ it. Where no bench covers a finding yet, the table says so and the open item is 
    * - DR-20
      - In the final check the trip at c - 1 is still held on TRIP when CLR falls.
      - breaks idle_alarms
-     - Not built yet, with the final check.
-     - pending (``logic_bench``)
+     - The check reads c - 1 first, then returns to c + G for two quiet decisions, and CLR falls
+       with CAL_DONE at the rising edge after both latches finish, so TRIP holds a quiet decision.
+     - calibrator test (a model of the alarm latch stays low after every calibration without
+       error), channel bench (``idle_alarms``); the logic bench is pending (``logic_bench``)
    * - DR-21
      - The whole run would exceed the CPU time that a 2-core CI machine gives in 120 minutes.
      - breaks the CI limit

@@ -103,7 +103,8 @@ SIGNOFF PASS. Only a last line of SIGNOFF PASS is signed off.
 | ngspice 45 with XSPICE and d_cosim (shared library too) | every bench |
 | xschem | the leaf netlists |
 | Magic 8.3, Netgen and KLayout with its Python module | the strongarm core's layout, its DRC, LVS and extraction, and its plot |
-| Icarus Verilog 13 | the calibrator in d_cosim and its test |
+| Icarus Verilog 13 | the calibrator in d_cosim, its tests and the reset test (bench `reset`) |
+| OpenROAD-flow-scripts under `$FLOW_HOME`, with OpenROAD and Yosys (read_slang built in) | the calibrator through the kit's flow (bench `flow`), with sky130hd's Liberty under `$PDK_ROOT` |
 | Python 3.11 with numpy and pytest | bench scripts and tests |
 | the SKY130 kit under `$PDK_ROOT` | devices, models and the fixtures' standard cells |
 
@@ -114,9 +115,9 @@ SIGNOFF PASS. Only a last line of SIGNOFF PASS is signed off.
 | `cells/` | the leaf schematics and their symbols; the strongarm's two leaves, `strongarm_core` and `strongarm_logic`, are written by `scripts/strongarm_cell.py` (`make schematics`) |
 | `layout/` | the Magic script that draws the strongarm core, and the script that plots it (`make layout`, `make layout-png`) |
 | `spice/channel.spice` | the channel and the strongarm above the leaves, with wire-load estimates between blocks |
-| `rtl/` | the calibrator and its d_cosim wrapper |
+| `rtl/` | the calibrator and its d_cosim wrapper; `rtl/flow/` holds its flow configuration, SDC, derate and timing script (`python3 -m doowell.flow`, run folder `build/flow`) |
 | `benches/` | the channel, leakage, phases, front-end and core decks, the shared fixtures (well model, bias sink, drivers and loads), and the corners of `make crossings` |
 | `doowell/` | the command benches and their measurements, and the model of the calibrator's search that they apply read by read |
-| `tests/` | tests of the calibrator, of the search model against it, and of the measurements, and the planted faults |
+| `tests/` | tests of the calibrator, of the search and check model against it, the reset test's bench (`tests/cases/reset_tb.sv`), tests of the measurements, and the planted faults |
 | `signoff/` | the sign-off configurations (the channel, and the drawn core alone), the copy of the locked limits, and the pending list |
 | `doc/` | design notes, the design review table, and the core's layout plot (made by `make layout-png` from `layout/plot.py`) |
