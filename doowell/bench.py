@@ -211,7 +211,8 @@ class ChannelBench:
         """The calibrator's codes, found read by read, and the transient that found them.
 
         Returns {latch: (final code, trip code, error)} and the transient, which goes on at the
-        final codes. A search from below 31 whose first counted read trips starts again higher.
+        final codes. A search from below 31 whose first counted read trips starts again higher. The
+        final check between the stop and the final codes is not simulated.
         """
         for first in sorted({start, min(31, start + RESTART_CODES), 31}):
             transient = self.transient(first, first)
@@ -237,6 +238,10 @@ class ChannelBench:
                 continue
             if not all(search.stopped for search in searches.values()):
                 raise SimulationError(f"the search did not end within {SEARCH_READS_MAX} reads")
+            # A stopped latch waits at its trip code; the final codes follow once both have stopped.
+            for latch, search in searches.items():
+                if search.final_code != transient.codes[latch]:
+                    transient.set_code(latch, search.final_code, transient.next_code_time(latch))
             return {latch: (search.final_code, search.trip_code, search.error)
                     for latch, search in searches.items()}, transient
         raise SimulationError("the search from code 31 tripped at once")

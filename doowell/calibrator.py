@@ -47,8 +47,9 @@ class LatchSearch:
     SEARCHING phase.
 
     A bench reads code before each decision and passes the decision to read(). The RTL always starts
-    at TOP_CODE, and start lets a bench begin lower. The stop's code is the calibrator's final code;
-    the final check that follows in the RTL (FinalCheck) moves the code and comes back to it.
+    at TOP_CODE, and start lets a bench begin lower. A confirmed trip holds its code c, and
+    final_code (c + guard, or the bounding code of an error) is where the final check (FinalCheck)
+    leaves the latch.
     """
 
     def __init__(self, start=TOP_CODE, guard=GUARD, confirm=CONFIRM, discard=DISCARD):
@@ -62,6 +63,7 @@ class LatchSearch:
         self._stopped = False
         self._error = False
         self._trip_code = None
+        self._final_code = None
         self.reads = 0  # reads taken so far, discarded ones included
         self.stop_read = None  # index of the read that stopped the search
 
@@ -85,13 +87,17 @@ class LatchSearch:
 
     @property
     def final_code(self):
-        """The code once the search has stopped, else None."""
-        return self._code if self._stopped else None
+        """The code that calibration ends at once the search has stopped, else None.
+
+        A latch with a confirmed trip holds its trip code until the other latch stops too.
+        """
+        return self._final_code
 
     def _step_down(self):
         self._held = 0
         if self._code == 0:
             self._code = self.guard
+            self._final_code = self.guard
             self._error = True
             self._stopped = True
         else:
@@ -103,9 +109,10 @@ class LatchSearch:
         self._trip_code = self._code
         if self._code > TOP_CODE - self.guard:
             self._code = TOP_CODE
+            self._final_code = TOP_CODE
             self._error = True
         else:
-            self._code += self.guard
+            self._final_code = self._code + self.guard
 
     def read(self, trip):
         """Take one read's decision, made at the code in force, and return the code for the next read."""
@@ -161,10 +168,10 @@ FINISHED = "finished"
 class FinalCheck:
     """The final check of one latch after its search has stopped, as the RTL's phases after SEARCHING.
 
-    The latch holds its stop code until both latches have stopped. A latch in error (no trip down to
+    The latch holds its trip code (or its bounding code) until both latches have stopped. A latch in error (no trip down to
     code 0, or a trip above TOP_CODE - guard) then finishes at its bounding code. Any other latch
     goes to c - 1, one code below its confirmed trip code c (code 0 for a trip at 0), for `check`
-    reads, the last of which must trip, and then back to c + guard for QUIET reads, each of which must
+    reads, the last of which must trip, and then up to c + guard for QUIET reads, each of which must
     be quiet. A failure sets error. The code once finished is the search's final code.
     """
 
@@ -174,7 +181,7 @@ class FinalCheck:
         self.check = _integer("check", check, _CHECK_RANGE)
         self.final_code = search.final_code
         self.trip_code = search.trip_code
-        self._code = search.final_code
+        self._code = search.code
         self._error = search.error
         self._phase = WAITING
         self._count = 0

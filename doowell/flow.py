@@ -1,14 +1,4 @@
-"""The calibrator through the kit's stock OpenROAD flow, and its timing, routing and leakage.
-
-Runs ORFS ($FLOW_HOME) on rtl/calibrator.sv with rtl/flow/config.mk in build/flow, from a clean run
-folder, then times the routed database at the slow and the fast corner, one corner at a time, with
-the design's SDC, the 5% derate and the extracted parasitics (rtl/flow/timing.tcl). Prints
-setup_slack_ns and hold_slack_ns (the worse corner), route_violations (the detailed router's DRC
-count and antenna-violating nets) and leakage_nw (the flow's power report of the final netlist at
-the fast corner, Liberty figures). The routed netlist then runs the calibrator's own test
-(tests/cases/calibrator_tb.sv) and the reset test in Icarus with the kit's cell models, and any
-failure or unknown output there fails the bench. Any failure exits non-zero and prints no figure.
-"""
+"""The calibrator through the kit's stock OpenROAD flow: slack at the slow and fast corners, router violations and leakage."""
 import json
 import math
 import os

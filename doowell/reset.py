@@ -1,9 +1,4 @@
-"""Reset test of the calibrator in Icarus: unknown outputs once RST_N has been asserted.
-
-Compiles tests/cases/reset_tb.sv with rtl/calibrator.sv, runs it and prints
-``unknown_outputs = N``. A missing iverilog or vvp, a failed compile or run, or a bench that did not
-finish its sequences exits non-zero and prints no figure.
-"""
+"""Reset test of the calibrator in Icarus: unknown outputs once RST_N has been asserted."""
 import os
 import re
 import shutil

@@ -49,8 +49,9 @@ module calibrator #(
     localparam logic [COUNT_BITS-1:0]   LAST_QUIET   = COUNT_BITS'(QUIET - 1);
 
     // STATE OF ONE LATCH
-    // SEARCHING steps the code down and confirms a trip. WAITING holds c + G (or the bounding code of
-    // a latch in error) until both latches have stopped. CHECK_LOW holds c - 1 for CHECK reads, the
+    // SEARCHING steps the code down and confirms a trip. WAITING holds the trip code c (or the
+    // bounding code of a latch in error) until both latches have stopped, because a guard step kicks
+    // the other latch's next decision by up to 5 mV while it still searches. CHECK_LOW holds c - 1 for CHECK reads, the
     // last of which must trip, and CHECK_QUIET holds c + G for QUIET reads, each of which must be
     // quiet. FINISHED holds the code.
     localparam logic [2:0] SEARCHING   = 3'd0;
@@ -95,8 +96,6 @@ module calibrator #(
         if (now.code > TOP_CODE - GUARD_CODES) begin
             next.code = TOP_CODE;
             next.error = 1'b1;
-        end else begin
-            next.code = now.code + GUARD_CODES;
         end
         return next;
     endfunction

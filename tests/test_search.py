@@ -219,13 +219,13 @@ def test_rtl_and_model_agree_read_by_read(bench_image, name):
 
 
 def test_check_codes_read_by_read():
-    # Latch A stops first and waits at 21 until B stops at its read 28; each then reads CHECK decisions at
-    # c - 1 and QUIET at c + G.
+    # Latch A stops first and waits at its trip code 12 until B stops at its read 28; each then reads CHECK
+    # decisions at c - 1 and QUIET at c + G.
     trips, calibration = record(steady(12), steady(9), after=())
     codes, _ = model_codes(trips)
     stop_a, stop_b = 25, 28
-    assert codes["a"][stop_a + 1:] == codes_from((21, stop_b - stop_a + 1), (11, CHECK), (21, QUIET))
-    assert codes["b"][stop_b + 1:] == codes_from((18, 1), (8, CHECK), (18, QUIET))
+    assert codes["a"][stop_a + 1:] == codes_from((12, stop_b - stop_a + 1), (11, CHECK), (21, QUIET))
+    assert codes["b"][stop_b + 1:] == codes_from((9, 1), (8, CHECK), (18, QUIET))
     # A sees B's stop at its next read, B at its own next read, so both finish at the same read.
     assert calibration.latches["a"].finish_read == stop_b + 1 + CHECK + QUIET
     assert calibration.latches["b"].finish_read == stop_b + 1 + CHECK + QUIET
@@ -397,8 +397,9 @@ def test_check_alone_known_answers():
         stopped.read(trip)
     assert (stopped.final_code, stopped.trip_code, stopped.error) == (21, 12, False)
     check = FinalCheck(stopped)
-    # Waits at the final code while the other latch searches
-    assert [check.read(True, False) for _ in range(3)] == [21, 21, 21] and check.phase == WAITING
+    # Waits at its trip code while the other latch searches
+    assert stopped.code == 12 and check.code == 12
+    assert [check.read(True, False) for _ in range(3)] == [12, 12, 12] and check.phase == WAITING
     # c - 1 for CHECK reads; only the last counts
     assert check.read(False, True) == 11 and check.phase == CHECK_LOW
     assert [check.read(trip, True) for trip in [False] * (CHECK - 1) + [True]] == [11] * (CHECK - 1) + [21]
