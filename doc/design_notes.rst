@@ -93,6 +93,58 @@ only roughly.
   band, so the row misses at tt and stays in ``signoff/pending``. The probe runs above read
   0.19 mV at ss_cold and 0.35 mV at ff_hot on the design before the doubled follower cascode.
 
+The CI run compared two different readings at tt. The benches' fine ramp started at the coarse
+reading (56.58 mV), tripped at once and fell, while the reference ramp started below and rose.
+With 0.49 mV of hysteresis at tt a falling ramp reads about that much lower. The bench now reads
+both ramps rising from one level 1.5 mV under the coarse reading, and lowers a start that already
+trips. We then read latch A at tt several times from starts between 55.1 and 55.8 mV (probe runs
+through the bench's code, extracted core, no mismatch). The CPU column is each run's CPU time
+without the netlist load, against the kept set's, so ramps of different lengths make it rough.
+The two rows with the largest step give the growth in time points of a ten-cycle run instead.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Options, with gear, KLU and bypass
+     - Trip points at tt, mV
+     - CPU, relative
+   * - reference: reltol 1e-5, largest step 10 ps
+     - 56.21, 56.22, 56.74 (decisions mixed over 0.49 mV)
+     - about 7
+   * - trtol 1, largest step 0.25 ns (kept)
+     - 55.66, 55.89, 55.90, 56.04
+     - 1
+   * - trtol 1, largest step 0.2 ns
+     - 55.72, 55.96
+     - 1.06 in time points
+   * - trtol 1, largest step 0.15 ns
+     - 55.97, 55.98, 56.16
+     - 1.15 in time points
+   * - trtol 1, reltol 5e-4
+     - 56.16
+     - about 1.6
+   * - trtol 0.5
+     - 56.59
+     - about 2
+   * - trtol 1, chgtol 1e-15 or 3e-15
+     - 56.44 (mixed over 0.54 mV), 56.41
+     - about 2.6
+   * - trtol 1, gear up to order 3
+     - 55.94 at tt, 54.66 at ss_cold, 53.93 at ff_hot
+     - 0.65 at tt, 1.0 at ss_cold
+   * - trtol 2, gear up to order 3
+     - 56.16 at tt, 53.40 at ss_cold (1.2 mV under the reference)
+     - 0.4 at tt, 1.4 at ss_cold
+
+- Every option set, the reference included, moves by up to 0.5 mV with the ramp's start at tt,
+  which matches the hysteresis of 0.49 mV that the strongarm bench reads there. The benches'
+  options read 0.3 to 0.5 mV under the tighter sets at tt, so the row stays near its limit there
+  and is kept in ``signoff/pending`` until a run meets it.
+- Three attempts are recorded for this row: trtol 1 in place of 7, the rising reading from one
+  start, and the option sets of the table. A largest step of 0.15 or 0.2 ns did not move the
+  reading. reltol 5e-4 and trtol 0.5 read within 0.4 mV of the reference at 1.6 to 2 times the
+  CPU, which the budget cannot carry (``cpu_budget``).
+
 Search read by read
 -------------------
 
@@ -104,8 +156,17 @@ writes into the code sources ahead of the simulation. The model follows ``rtl/ca
 by read, and ``tests/test_search.py`` runs both on recorded trip sequences in Icarus and compares
 every code: a trip only on the first decision after a step, a confirm that fails twice, a trip at
 the first counted read at code 31, confirms at the guard bound (codes 22 and 23), a latch that
-never trips, and both latches in both orders. The search starts at code 13, three codes above the
-typical trip code, and starts again 8 codes higher when its first counted read trips.
+never trips, and both latches in both orders. The search starts at code 14 and starts again 8 codes
+higher when its first counted read trips. Over the trip codes of the 90 samples of the CI run of
+3a34851 a start at 14 takes 12.0 reads a sample on average, against 12.9 from 13 and 12.1 from 15.
+
+A latch whose search has stopped waits at its trip code until the other latch stops too, and only
+the final check moves it (three reads at c - 1, then c + G). It used to jump to c + G at once,
+which kicked the other latch's next decision by up to 4.75 mV while that latch still searched
+(second table below). The benches' search applies both final codes once both latches have stopped and
+does not simulate the check. On samples 1 to 8 at tt the change left every trip code and final
+code as it was in the CI run of 3a34851 (threshold bench, extracted core), so none of those
+samples had met the kick at a deciding read.
 
 A code step alone moves the decision that follows it. A probe held the well at a steady level and
 stepped latch A's code after its fifth decision, then bisected the level at which the first or the
@@ -167,9 +228,9 @@ and its trip code lies within a few millivolts of its balance, the confirm fails
 one code lower, and a step down of the other latch can make a confirm pass one code higher. This is
 the calibrator's own behaviour with these cores, which the benches reproduce, and it widens the
 threshold's spread: over 8 mismatch samples at ff_hot (threshold bench, extracted core) latch A's
-threshold reached 40.8 and 66.2 mV, a step below and a step above the rest. A calibrator that holds
-a confirming read away from the other latch's code changes would remove it. This stays open in
-``signoff/pending`` (``search_coupling``).
+threshold reached 40.8 and 66.2 mV, a step below and a step above the rest. The stopped latch now
+waits at its trip code (above), which removes the nine-code jump from the search. The single steps
+down of the other latch (-1.25 mV at tt) remain, and they are the same at every read of a search.
 
 Thresholds on a well ramp
 -------------------------

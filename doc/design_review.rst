@@ -360,6 +360,7 @@ it. Where no bench covers a finding yet, the table says so and the open item is 
        decision can be the other latch's confirming read, which then fails or passes one code away
        from the balance.
      - widens threshold_sigma; a threshold one step off in some mismatch samples
-     - None yet. A calibrator that keeps its confirming reads away from the other latch's code
-       changes, or cores whose legs do not kick the shared inputs, is the next change.
-     - pending (``search_coupling``); threshold bench
+     - A latch that has stopped now waits at its trip code until both have stopped, so no guard
+       step happens while the other latch searches. The single-code steps of the search remain,
+       and the calibrator and every bench read them alike.
+     - ``tests/test_search.py`` (codes read by read against the RTL); threshold bench

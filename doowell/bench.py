@@ -401,9 +401,11 @@ class Transient:
         return float(signals.sample(self.bench.wave("time"), self.bench.wave("well"), [at])[0])
 
     def next_code_time(self, latch):
-        """The first time after the time reached at which a latch's code can change, with its decision."""
+        """The first time at which a latch's code can change after the time reached and after its
+        last change written so far."""
+        after = max(self.reached, max(points[-1][0] for points in self.bits[latch]))
         n = 0
-        while code_time(latch, n) <= self.reached:
+        while code_time(latch, n) <= after:
             n += 1
         return code_time(latch, n)
 

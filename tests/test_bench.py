@@ -355,3 +355,23 @@ def test_convergence_fails_when_every_start_trips():
     with pytest.raises(bench.NoTripPoint):
         convergence.trip_point(fake, 10e3, 40.0, 0.25)
     assert len(made) == convergence.STARTS
+
+
+def test_next_code_time_follows_a_change_not_yet_reached():
+    run = FakeTransient({"a": linear(12), "b": linear(12)}, {"a": 20, "b": 20})
+    first = run.next_code_time("a")
+    run.set_code("a", 18, first)
+    second = run.next_code_time("a")
+    assert second == pytest.approx(first + bench.PERIOD)
+    run.set_code("a", 14, second)
+    assert run.code_at("a", 1.0) == 14 and run.code_at("a", second - 1e-9) == 18
+    assert run.next_code_time("b") == pytest.approx(first + bench.PERIOD / 2)
+
+
+def test_strongarm_crossing_right_after_the_search():
+    from doowell import strongarm
+    result, run, _ = search({"a": linear(12), "b": linear(9)})
+    assert result["a"] == (21, 12, False) and result["b"] == (18, 9, False)
+    found = strongarm.crossing(run, 10e3, {"a": 1.5, "b": 1.5}, 4, 18, -45.0, 1.0)
+    assert found == pytest.approx(linear(12)(4), abs=0.5)
+    assert run.code_at("a", 1.0) == 4 and run.code_at("b", 1.0) == 18
