@@ -12,7 +12,7 @@ KIT_CELLS := sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__inv_1
 
 XSCHEM = mkdir -p "$$HOME/.xschem" && xschem --rcfile $(XSCHEMRC) -n -s -q -x
 
-.PHONY: all netlists cosim test channel clean schematics crossings
+.PHONY: all netlists cosim test channel clean schematics crossings detection-map
 all: netlists build/lib/kitcells.spice cosim layout
 
 netlists: $(SIM_NETLISTS) $(LVS_NETLISTS)
@@ -93,3 +93,15 @@ layout-png: doc/strongarm_core_layout.png
 
 doc/strongarm_core_layout.png: build/layout/strongarm_core.gds layout/plot.py
 	$(PYTHON_EXE) layout/plot.py $< $@
+
+# DETECTION MAP
+# The model over pulse width and amplitude at each corner, outside CI. The model bench runs once
+# into DETECTION_RUN unless that run is already recorded there, and the map is drawn from it.
+DETECTION_RUN ?= build/detection-map
+DETECTION_CORNERS ?= tt,ss_cold,ff_hot
+
+detection-map: all
+	@if [ ! -d $(DETECTION_RUN)/spec/model ]; then \
+	  signoff sim signoff/doowell.toml model --corner $(DETECTION_CORNERS) -j 2 --out $(DETECTION_RUN) \
+	    > $(DETECTION_RUN).log 2>&1; cat $(DETECTION_RUN).log; fi
+	$(PYTHON) -m doowell.detection $(DETECTION_RUN) doc/detection_map.png
