@@ -12,13 +12,14 @@ from pathlib import Path
 import numpy as np
 
 from . import model, signals
-from .bench import ROOT
+from .bench import PERIOD, ROOT
 
 WIDTHS = (100e-12, 200e-12, 500e-12, 1e-9, 2e-9, 5e-9, 10e-9, 20e-9, 50e-9, 100e-9, 200e-9, 500e-9, 1e-6)
 CORNERS = ("tt", "ss_cold", "ff_hot")
 PHASES = 48
 CHARGE_BOUND = 2e-12  # C; the bisection's upper bound is this charge over the width, or 200 uA
 JOBS = 2
+DETECTION_CYCLES = 2  # a detection counts when ALARM rises within the pulse and two cycles after it
 
 # PLOT
 # Each corner is a panel: width from 100 ps to 1 us across, amplitude from 1 uA to 100 mA up.
@@ -53,7 +54,8 @@ def sweep_corner(folder, params, widths=WIDTHS, phases=PHASES):
     rows = []
     for width in widths:
         high_ua = max(200.0, CHARGE_BOUND / width * 1e6)
-        figures = model.run_model(folder, params, width=width, high_ua=high_ua, phases=phases)
+        figures = model.run_model(folder, params, width=width, high_ua=high_ua, phases=phases,
+                                  window=width + DETECTION_CYCLES * PERIOD)
         rows.append((width, figures["model_mdc_ua"] * 1e-6, figures["best_mdc_ua"] * 1e-6, figures["worst_phase"]))
     return rows
 

@@ -22,7 +22,7 @@ SLOPE_MV = 1.0  # well ramp a cycle for the trip points
 MARGIN_CYCLES = 1.5  # of the ramp below the predicted trip point where it starts
 LOW_MARGIN_MV = 8.0  # a ramp that starts past a latch's trip point starts again this much lower
 FIT_LEVEL = 0.6  # the fit's strike peaks at this share of the lower final threshold
-FIT_CYCLES = 6  # cycles of the fit's strike runs after the strike starts
+FIT_CYCLES = 5  # cycles of the fit's strike runs after the strike starts
 WELL_LEAD = 0.1e-9  # INW - INR is read this long before a PHI edge, ahead of the kick
 GRID = 0.02e-9  # time step of the fits
 BRACKET = 1.1  # transistor bisection bracket around the model's figure, as a factor
@@ -222,8 +222,11 @@ def error_pct(model, transistor):
     return 100.0 * abs(model - transistor) / transistor
 
 
-def run_model(folder, params, width=WIDTH, high_ua=200.0, phases=100, bench=MDC_BENCH):
-    """Compiles the model's bench and runs it with a parameter file; returns its printed figures."""
+def run_model(folder, params, width=WIDTH, high_ua=200.0, phases=100, window=2 * PERIOD, bench=MDC_BENCH):
+    """Compiles the model's bench and runs it with a parameter file; returns its printed figures.
+
+    A detection counts when ALARM rises within window of the pulse start.
+    """
     iverilog, vvp = shutil.which("iverilog"), shutil.which("vvp")
     if not iverilog or not vvp:
         raise SimulationError("iverilog and vvp must be installed")
@@ -232,7 +235,7 @@ def run_model(folder, params, width=WIDTH, high_ua=200.0, phases=100, bench=MDC_
     sources = [str(ROOT / bench)] + [str(ROOT / source) for source in MODEL_SOURCES]
     subprocess.run([iverilog, "-g2012", "-o", str(image)] + sources, check=True, capture_output=True, text=True)
     result = subprocess.run([vvp, "-n", str(image), f"+params={params}", f"+width_ns={width * 1e9:.6g}",
-                             f"+high_ua={high_ua:.6g}", f"+phases={phases}"],
+                             f"+high_ua={high_ua:.6g}", f"+phases={phases}", f"+window_ns={window * 1e9:.6g}"],
                             capture_output=True, text=True, timeout=MODEL_TIMEOUT)
     (folder / "model_mdc.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:
@@ -277,12 +280,13 @@ def pair_trip_points(run, resistance, offsets, codes, predicted_mv, latches="ab"
 
 
 def trip_points(run, resistance, offsets, trip_codes, final_codes):
-    """Both latches' trip points around their trip codes and their final codes, both at one code.
+    """Both latches' trip points at their trip codes, the code above, and their final codes, both
+    latches at one code.
 
     Returns ({latch: {code: mV}}, the step in mV a code).
     """
-    low = range(max(0, min(trip_codes.values()) - 1), min(31, max(trip_codes.values()) + 1) + 1)
-    high = range(max(0, min(final_codes.values()) - 1), min(31, max(final_codes.values()) + 1) + 1)
+    low = range(min(trip_codes.values()), min(31, max(trip_codes.values()) + 1) + 1)
+    high = range(min(final_codes.values()), max(final_codes.values()) + 1)
     measured = {"a": {}, "b": {}}
     step = DESIGN_LSB_MV
     for region in (low, high):

@@ -168,13 +168,19 @@ module doowell_channel (
         pw_v = pw_end + (pw_v - pw_end) * pw_decay;
     endtask
 
+    function automatic real substep();
+        real slow = strike_width / 400.0;
+        return (slow > step_ns) ? slow : step_ns;
+    endfunction
+
     task automatic advance(input real to);
         real span, current;
 
         while (state_time < to) begin
             span = to - state_time;
+            // Slow edges of a long strike take steps of a twentieth of their time constant.
             if (!strike_steady(state_time, to))
-                span = (span < step_ns) ? span : step_ns;
+                span = (span < substep()) ? span : substep();
             current = steady_current + strike_charge(state_time, state_time + span) / span;
             exact_step(span, current);
             state_time = state_time + span;

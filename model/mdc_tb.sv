@@ -5,7 +5,6 @@ module mdc_tb;
 
     localparam real PERIOD = 25.0;
     localparam real FIRST_EDGE = 2.0;      // first rising clock edge, as in the transistor benches
-    localparam real WINDOW = 2.0 * PERIOD; // a detection counts only within two cycles of the start
     localparam int CALIBRATION_LIMIT = 200;
 
     logic       CLK = 1'b0;
@@ -31,6 +30,7 @@ module mdc_tb;
 
     // SETTINGS
     real width_ns = 10.0;
+    real window_ns = 2.0 * PERIOD;  // a detection counts only within this time of the pulse start
     real high_ua = 200.0;
     real resolution_ua = 0.01;
     int phases = 100;
@@ -38,7 +38,7 @@ module mdc_tb;
 
     // One strike at a phase of the period after a falling edge, from the rest state.
     function automatic bit detects_at(input real start);
-        return alarm_time > start && alarm_time <= start + WINDOW;
+        return alarm_time > start && alarm_time <= start + window_ns;
     endfunction
 
     task automatic trial(input real phase, input real amp, output bit detected);
@@ -51,7 +51,7 @@ module mdc_tb;
         alarm_time = -1.0;
         start = $realtime + phase * PERIOD;
         dut.channel.strike(amp * 1.0e-6, start, width_ns);
-        #(phase * PERIOD + WINDOW + 0.01);
+        #(phase * PERIOD + window_ns + 0.01);
         detected = detects_at(start);
     endtask
 
@@ -98,6 +98,7 @@ module mdc_tb;
         int cycles;
 
         void'($value$plusargs("width_ns=%f", width_ns));
+        void'($value$plusargs("window_ns=%f", window_ns));
         void'($value$plusargs("high_ua=%f", high_ua));
         void'($value$plusargs("resolution_ua=%f", resolution_ua));
         void'($value$plusargs("phases=%d", phases));
