@@ -1029,3 +1029,165 @@ legs. The threshold bench's 90 samples are about two thirds of the run. The cuts
 the read-by-read transient (one transient a sample in place of 8 to 14), the search from code 13,
 the lead of the well ramp over the code change and the untrimmed read skipped at code 20. The
 budget is missed (``cpu_budget`` in ``signoff/pending``).
+
+Real-number model
+-----------------
+
+The model (``model/channel.sv``) describes the channel in real numbers for Icarus, and
+``model/doowell.sv`` closes the loop with the calibrator of ``rtl/calibrator.sv``, instantiated as it
+is. Each block is one equation:
+
+- Strike: ngspice's EXP(0 I t0 W/20 t0+W W/20), whose charge over each step is integrated in closed
+  form, so a 100 ps pulse delivers its full charge.
+- Well: C dV_pw/dt = I - V_pw / (R_s + R_tap), with V_WELL = V_pw R_s / (R_s + R_tap) and a 100 Ohm tap.
+- Followers: dX/dt = (V_WELL - X) / tau_f, and INW - INR = g X + V_os.
+- Latches: latch A decides at t_A after the rising clock edge and latch B at t_B after the falling
+  edge. A latch trips when INW - INR exceeds g (T(c) + k (c_other - c)) + V_os, where T(c) is its
+  well-referred trip point at code c with the other latch at the same code. Each latch takes its
+  code 4 ns after the other latch decides, and TRIP follows the decision by 1.2 ns.
+- Alarm: a reset-dominant set-reset latch on TRIPA, TRIPB and CLR.
+
+Between decisions the well and the follower state are advanced exactly for a steady current. Only
+across a strike's edges does the model take sub-steps, of 50 ps or a twentieth of a slow edge's time
+constant. The 4 ns take delay and the 1.2 ns TRIP delay are set by hand from the phase generator's
+pulse and the core's regeneration time, and are not measured by the bench.
+
+The follower term is a lag, not a gain alone. A probe with a 1 ns strike at tt, taking the
+difference of one run with and one without the strike, showed INW - INR at 0.4 of the well's step
+0.5 ns after it, 0.84 of it 10 ns later, and above the well for the rest of the decay. The followers
+recover from each latch's kick (about 140 mV) for several nanoseconds, and the well signal rides on
+that recovery. A single lag fitted at the decision instants reproduces INW - INR there. With the lag
+set to 1 ps and the tt parameters otherwise, the model gives 22.03 uA at tt against 23.11 uA (one
+model run outside the bench), so the lag is worth about 5% of the figure.
+
+Parameters from block runs
+^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The ``model`` bench (``doowell/model.py``) measures the parameters in one ngspice session at the
+corner, with the strongarm core extracted and the other blocks as schematics, and with no mismatch:
+
+- R_s is the well voltage over a small steady current.
+- The trim search runs read by read as the calibrator runs it. Both latches' trip points are then
+  read on well ramps of 1 mV a cycle at the trip code, the code above and the final code, with
+  both latches at one code. Other codes are interpolated, and extended with the mean step. The
+  ramp reaches a latch through the lag, so its reading is high by tau_f times the ramp's rate
+  (about 0.25 mV), which is taken off.
+- k is read from latch A at its final code with latch B at code 0, and from B the same way.
+- One run with a 10 ns strike peaking at about 60% of the final threshold is taken less one run
+  without it. C is fitted to the well's part away from the PHI pulses, and g and tau_f to
+  INW - INR 0.1 ns ahead of each PHI edge. t_A and t_B are the PHI rises at half the supply.
+
+The bench writes ``model.params`` into its run folder, runs the model's own calibration and a phase
+sweep (100 phases and 40 around the worst, amplitudes to 0.01 uA), and bisects the transistors at
+the model's worst phase only, in a bracket of 10% either side of the model's figure. The bracket
+and its 0.5 uA resolution make the transistor figure, and so the error, move in steps of about 1%.
+
+Parameters and agreement by corner, from ``make detection-map`` at commit cf45b4b (model bench at
+tt, ss_cold and ff_hot, run folder ``build/detection-map``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - R_s, kOhm
+     - 10.02
+     - 10.80
+     - 9.17
+   * - C, pF
+     - 2.03
+     - 2.28
+     - 1.80
+   * - follower gain g
+     - 0.942
+     - 0.970
+     - 0.910
+   * - follower lag tau_f, ns
+     - 6.16
+     - 5.05
+     - 6.47
+   * - t_A, t_B, ns
+     - 0.47, 0.49
+     - 0.74, 0.77
+     - 0.35, 0.37
+   * - trip and final codes, both latches
+     - 11 and 20
+     - 11 and 20
+     - 11 and 20
+   * - T at the final code, latch A and B, mV
+     - 56.34, 55.84
+     - 54.93, 54.37
+     - 53.88, 53.38
+   * - step, mV a code
+     - 6.49
+     - 6.23
+     - 6.19
+   * - k, latch A and B, mV a code
+     - 0.032, -0.010
+     - 0.030, -0.008
+     - 0.034, 0.027
+   * - minimum detected current, model, uA
+     - 23.11
+     - 22.62
+     - 22.01
+   * - the same at the model's worst phase, transistors, uA
+     - 23.77
+     - 23.81
+     - 22.64
+   * - model against transistors (``model_agreement``), %
+     - 2.8
+     - 5.0
+     - 2.8
+
+The model calibrated to the transistors' codes at every corner. The transistor figures are on the
+schematic with the extracted core, at the model's worst phase, so they can lie below the mdc
+bench's, which is the worst over its own phases.
+
+The model leaves out noise, mismatch, hysteresis and the move of the other latch's next decision
+after a code step (``search_coupling``), and its lag is fitted on a 10 ns strike. The project row
+``model_min_detect`` holds the model's figure to the specification's 40 uA as well, so that a slip
+in a block that the model measures fails at once in the model bench.
+
+Detection map
+^^^^^^^^^^^^^
+
+``make detection-map`` runs the model bench at each corner into ``build/detection-map`` unless that
+run is recorded there already, and ``doowell/detection.py`` sweeps the model from it over widths of
+100 ps to 1 us (13 widths) and draws ``doc/detection_map.png``. A detection counts when ALARM rises
+within the pulse and two cycles after it, so long pulses are not cut short by the two-cycle rule of
+the mdc row. The PNG is drawn without matplotlib, which is not installed here, so it has no
+lettering. There is one panel a corner (tt, ss_cold, ff_hot from left to right). Width runs from
+100 ps to 1 us across in log scale and amplitude from 1 uA to 100 mA up, with grey lines at each
+decade and red lines at 10 ns and 40 uA. Green is detected at every phase, yellow at some phases,
+grey at none. The PNG's comment names the run folder.
+
+The map in ``doc/detection_map.png`` comes from the model with the parameters of the run at commit
+cf45b4b above, at all three corners. Worst-phase figures from it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pulse
+     - tt
+     - ss_cold
+     - ff_hot
+   * - 100 ps, charge in pC
+     - 0.224
+     - 0.218
+     - 0.212
+   * - 10 ns, current in uA
+     - 23.1
+     - 22.6
+     - 22.0
+   * - 1 us, current in uA
+     - 5.58
+     - 5.04
+     - 5.83
+
+Below about 2 ns the charge decides, and above about 200 ns the current, at T/R_s. At 100 ps the
+model needs 0.224 pC at tt against 0.274 pC from the picosecond bench on the transistors in the
+clean-clone CI of 3a34851, so the map's short widths are optimistic by about a fifth. The lag is
+fitted on a 10 ns strike, and a 100 ps strike lands within the kick recovery that it stands for.
+
