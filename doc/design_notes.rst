@@ -1110,6 +1110,14 @@ that the per-bench budgets would be reset from.
      - three transients, one of them at the reference options
      - 185 to 313
      - not in the plan
+   * - model
+     - one session: 63 cycles of search and ramps, 2 fit runs, 4 bisection runs, and one Icarus run
+     - 274 (after merge e3bf605, machine shared with another worker)
+     - 400
+   * - logic
+     - 326 cases in Icarus
+     - 4
+     - in the 1,200 below
    * - noise, leakage, phases, frontend
      - a few runs each
      - not timed
@@ -1293,3 +1301,42 @@ model needs 0.224 pC at tt against 0.274 pC from the picosecond bench on the tra
 clean-clone CI of 3a34851, so the map's short widths are optimistic by about a fifth. The lag is
 fitted on a 10 ns strike, and a 100 ps strike lands within the kick recovery that it stands for.
 
+Logic bench
+^^^^^^^^^^^
+
+The ``logic`` bench (``model/logic_tb.sv``, run by ``doowell/logic.py``) runs the calibrator of
+``rtl/calibrator.sv`` in the loop with the channel model at its default parameters (R_s 10 kOhm,
+2 pF, a lag of 10 ns, and trip points of 6.4 mV a code through zero between codes 12 and 13). It
+uses the calibrator's ports only, so it does not depend on how the search is built inside.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cases
+     - Passes when
+   * - normal calibration with an offset of -45, -20, 0, 20 and 45 mV on one latch (9 cases)
+     - each code is its static trip code plus 9, no CAL_ERR, within 64 cycles, and no alarm over
+       100 idle cycles
+   * - a latch that trips at code 31 at once, and one that never trips, each latch (4 cases)
+     - CAL_ERR, and the code that bounds it (31 or 9)
+   * - RST_N low for four cycles, and EN low for three, at cycle 12 and at cycle 25 of the search
+     - the undisturbed codes, no CAL_ERR, within 64 cycles of the second release
+   * - one 80 uA strike of 10, 20, 50, 100, 200, 500 and 1000 ns, started 5 ns after the rising edge
+       of every cycle of the undisturbed search
+     - CAL_ERR, or both codes within one code of the undisturbed ones
+
+A failing case stays in the output as a FAIL line, and ``failures`` counts it. With the calibrator
+before its final check (commit 4862333), 48 of 284 cases failed. Every one was a strike of 50 ns or
+longer started at cycles 17 to 26, which the confirm took as a trip up to ten codes above the true one,
+with no CAL_ERR. With the final check and the synchroniser (merge e3bf605), 2 of 326 cases fail: a
+100 ns strike started at cycle 27 or 28 ends at codes 23/24 against 21/21 with no CAL_ERR. A trace
+of one of them shows why. The strike trips latch A at code 14, two above its trip code, and
+holds it through the confirm, which moves the code to 23. The check at code 13 comes in the next
+read, while the well still decays from the strike (111, 32 and 9.4 mV at the three reads that
+follow, against a trip point of 3.3 mV), so it trips as a true trip would, and the two quiet reads
+at code 23 pass. Waiting about five well time constants (four cycles) between the confirm and the
+check at c - 1, or reading the check after a quiet read at c + G, would remove this case. Both are
+changes to the RTL and are not made here.
+
+The logic fault ``tests/faults/confirm_next_code.patch`` steps a tripped latch down one code before
+its confirming read. It makes 15 cases fail against 2.

@@ -74,8 +74,15 @@ ss_cold and ff_hot (at most 3.5, same CI run).
 
 ![Strongarm core layout](doc/strongarm_core_layout.png)
 
-The model, the logic bench, the reset test and the flow are not built yet, and their rows stand in
-`signoff/pending` with the parts that are still to come.
+The real-number model of the channel (`model/`) takes its parameters from block runs at each
+corner. It matches the transistors' minimum detected current (schematic with the extracted core) at
+its own worst phase within 2.8, 5.0 and 2.8% at tt, ss_cold and ff_hot, against 15% (model bench,
+`make detection-map` run at commit cf45b4b). The same run gives the detection map below, one panel
+a corner (tt, ss_cold, ff_hot) with green where a strike is caught at every phase. The design notes
+give its axes. The logic bench runs the calibrator with the model and lists 2 failing cases of 326
+(pending `logic_bench`).
+
+![Detection map from the model](doc/detection_map.png)
 
 ## Commands
 
@@ -85,6 +92,7 @@ On a fresh machine with the tools below, from the project's root:
 |---|---|
 | Main job: build everything and run the channel with the calibrator at the typical corner, printing its figures | `make channel` |
 | Tests of the calibrator and the measurement code | `make test` |
+| Detection map of the model at each corner, outside CI (1,275 CPU seconds on 2 cores with its model runs) | `make detection-map` |
 
 `.ci/run` builds everything from source, runs `make test`, runs `signoff run` on each configuration in
 `signoff/`, and prints `signoff/pending`, the list of rows and parts that are not met or not built yet.
@@ -117,7 +125,8 @@ SIGNOFF PASS. Only a last line of SIGNOFF PASS is signed off.
 | `spice/channel.spice` | the channel and the strongarm above the leaves, with wire-load estimates between blocks |
 | `rtl/` | the calibrator and its d_cosim wrapper; `rtl/flow/` holds its flow configuration, SDC, derate and timing script (`python3 -m doowell.flow`, run folder `build/flow`) |
 | `benches/` | the channel, leakage, phases, front-end and core decks, the shared fixtures (well model, bias sink, drivers and loads), and the corners of `make crossings` |
-| `doowell/` | the command benches and their measurements, and the model of the calibrator's search that they apply read by read |
+| `model/` | the real-number model of the channel with the calibrator in its loop, the model's phase sweep and the logic bench (`model/logic_tb.sv`) |
+| `doowell/` | the command benches and their measurements, and the model of the calibrator's search that they apply read by read; `doowell/detection.py` draws the detection map (`make detection-map`) |
 | `tests/` | tests of the calibrator, of the search and check model against it, the reset test's bench (`tests/cases/reset_tb.sv`), tests of the measurements, and the planted faults |
 | `signoff/` | the sign-off configurations (the channel, and the drawn core alone), the copy of the locked limits, and the pending list |
-| `doc/` | design notes, the design review table, and the core's layout plot (made by `make layout-png` from `layout/plot.py`) |
+| `doc/` | design notes, the design review table, the core's layout plot (made by `make layout-png` from `layout/plot.py`) and the detection map (made by `make detection-map`) |
