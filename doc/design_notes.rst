@@ -1251,7 +1251,9 @@ tt, ss_cold and ff_hot, run folder ``build/detection-map``):
      - 5.0
      - 2.8
 
-The model calibrated to the transistors' codes at every corner. The transistor figures are on the
+The model calibrated to the transistors' codes at every corner. A rerun of the model bench at tt
+after merge e3bf605, with the calibrator's final check in the model's loop, gave the same figures
+(2.76%, 274 CPU seconds). The transistor figures are on the
 schematic with the extracted core, at the model's worst phase, so they can lie below the mdc
 bench's, which is the worst over its own phases.
 
