@@ -925,18 +925,21 @@ Calibration length
 
 The plan's 40 cycles leave out the settle count after EN and the register before CAL_DONE. With the
 synchroniser and the final check (below), the calibrator's longest case, both latches tripping only
-at code 0, takes 56 cycles from the release of RST_N in its Icarus test, against 64 (it took about
+at code 0, takes 57 cycles from the release of RST_N in the calibrator's model, against 64 (it took about
 50 before them). The channel at tt calibrated in 37.8 cycles before them and in 43.8 cycles with
-them (``channel.cal_cycles``, ``signoff sim`` at tt on commit 30ba479), with no idle alarm, no wake
-alarm and ``works = 1``, so the check's trip at c - 1 did not reach the alarm.
+them (``channel.cal_cycles``, ``signoff sim`` at tt with the latch waiting at its trip code and the
+check's quiet reads after c - 1 only), with no idle alarm, no wake alarm and ``works = 1``, so the
+check's trip at c - 1 did not reach the alarm. The first quiet reads at c + G (below) add two
+cycles to that.
 
 Calibrator: final check, synchroniser and flow
 ----------------------------------------------
 
-**Final check (DR-15, DR-20).** A latch whose search stops holds c + G, or its bounding code if it
-is in error, until the other latch has stopped too. At its next read each latch not in error goes to
-c - 1 (code 0 for a trip at 0) and holds it for three reads, the last of which must trip; it then
-returns to c + G, and its next two decisions must be quiet. Any failure sets CAL_ERR. CLR falls and
+**Final check (DR-15, DR-20).** A latch whose search stops holds its trip code c, or its bounding
+code if it is in error, until the other latch has stopped too (Search read by read). At its next
+read each latch not in error goes to c + G for two reads that must be quiet, then to c - 1 (code 0
+for a trip at 0) for three reads, the last of which must trip, and returns to c + G for two more
+quiet reads. Any failure sets CAL_ERR. CLR falls and
 CAL_DONE rises at the rising edge after both latches have finished, so the output latch holds a
 quiet decision, not the check's trip, when the alarm is released. A latch in error skips the check
 and keeps G or 31. The plan reads c - 1 once; the RTL reads it three times (parameter ``CHECK``, 1
@@ -944,7 +947,11 @@ to 7, where 1 is the plan's single read) and judges the third, because the first
 code step is not steady: a step of every bit moved it by up to 5.75 mV (ff_hot, Search read by
 read), about a code, towards a trip for a step down, and the check steps ten codes down. A single
 read could then pass a confirm that a strike made two codes above the true trip code, which breaks
-the plan's bound of one code for a single strike. The two extra reads cost two cycles.
+the plan's bound of one code for a single strike. The two extra reads cost two cycles. The plan
+has no quiet reads before c - 1. Without them a strike of 100 or 200 ns that lasted through the
+confirm still tripped the judged read at c - 1 through its decay and then ended before the quiet
+reads (logic bench, below), whatever the number of reads at c - 1. With two quiet reads first, such
+a strike either trips one of them or has decayed for five reads by the judged one.
 
 The calibrator test now covers a pass with either latch stopping first, strikes through the confirm
 one code above the trip (passes, final code one higher) and two codes above (CAL_ERR), a latch quiet
@@ -953,8 +960,8 @@ dropped during the check, with a model of the alarm latch that must stay low aft
 without error. Skipping the quiet reads in the RTL fails three of its cases. The search test
 compares the RTL with ``doowell/calibrator.py`` read by read to the end of both checks, on the same
 kinds of sequence, with the judged read quiet, or only the earlier reads quiet (which passes).
-``LatchSearch`` still stops at the stop's code, which the benches take; ``FinalCheck`` and
-``Calibration`` model the check and both latches in the RTL's order of reads.
+``LatchSearch`` stops at the trip code and gives the final code, which the benches take;
+``FinalCheck`` and ``Calibration`` model the check and both latches in the RTL's order of reads.
 
 **Synchroniser and counters (DR-16).** RST_N clears two flops and RST_N with EN clears two more, at
 once, and each pair releases on the second rising edge. The first pair resets the searches and
@@ -1397,9 +1404,11 @@ of one of them shows why. The strike trips latch A at code 14, two above its tri
 holds it through the confirm, which moves the code to 23. The check at code 13 comes in the next
 read, while the well still decays from the strike (111, 32 and 9.4 mV at the three reads that
 follow, against a trip point of 3.3 mV), so it trips as a true trip would, and the two quiet reads
-at code 23 pass. Waiting about five well time constants (four cycles) between the confirm and the
-check at c - 1, or reading the check after a quiet read at c + G, would remove this case. Both are
-changes to the RTL and are not made here.
+at code 23 pass. Six reads at c - 1 in place of three moved the failure to a 200 ns strike at the
+same cycles (2 of 347 cases), so the check now reads c + G twice before c - 1, and the logic bench
+has no failure in 340 cases (``signoff sim`` at tt, logic bench, with the latch waiting at its trip
+code).
 
 The logic fault ``tests/faults/confirm_next_code.patch`` steps a tripped latch down one code before
-its confirming read. It makes 15 cases fail against 2.
+its confirming read. On a copy with it applied the logic bench counts 13 failures, against none
+without it.

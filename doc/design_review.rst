@@ -134,14 +134,15 @@ it. Where no bench covers a finding yet, the table says so and the open item is 
    * - DR-15
      - A disturbance that covers a trip and its confirm leaves a raised threshold with no flag.
      - security, silent loss of sensitivity
-     - Once both searches stop, each latch holds c - 1 for three reads, the last of which must trip,
-       then c + G for two reads that must be quiet; otherwise CAL_ERR. The first decision after the
-       ten-code step can trip up to about a code low, so the steady third one is judged. A strike
-       that passes the confirm one code above the trip passes the check; two codes above, it sets
-       CAL_ERR.
-     - calibrator test (strikes one and two codes above, no trip at c - 1, a trip in the quiet
-       reads, both latches); search model against the RTL; the logic bench's strike at every cycle
-       is pending (``logic_bench``)
+     - Once both searches stop, each latch reads c + G twice (quiet), then c - 1 three times (the
+       last must trip), then c + G twice more (quiet); otherwise CAL_ERR. The first decision after a
+       code step can trip up to about a code low, so the third read at c - 1 is judged. The quiet
+       reads before c - 1 catch a strike that outlasted the confirm, or let it decay before the
+       judged read. A strike that passes the confirm one code above the trip passes the check; two
+       codes above, it sets CAL_ERR.
+     - calibrator test (strikes one and two codes above, no trip at c - 1, a trip in either set of
+       quiet reads, both latches); search model against the RTL; logic bench (``logic_bench``, a
+       strike of each width at every cycle of the search)
    * - DR-16
      - RST_N and EN reach the flops with no synchroniser, and counters are cast to fixed widths.
      - margin risk on the flow and on reuse
@@ -177,7 +178,7 @@ it. Where no bench covers a finding yet, the table says so and the open item is 
      - The check reads c - 1 first, then returns to c + G for two quiet decisions, and CLR falls
        with CAL_DONE at the rising edge after both latches finish, so TRIP holds a quiet decision.
      - calibrator test (a model of the alarm latch stays low after every calibration without
-       error), channel bench (``idle_alarms``); the logic bench is pending (``logic_bench``)
+       error), channel bench (``idle_alarms``), logic bench (``logic_bench``)
    * - DR-21
      - The whole run would exceed the CPU time that a 2-core CI machine gives in 120 minutes.
      - breaks the CI limit
@@ -256,9 +257,10 @@ it. Where no bench covers a finding yet, the table says so and the open item is 
      - A 40 uA strike of 100 ns at calibration cycle 20 passes the confirm and ends calibration at
        codes 29 and 29 with no flag.
      - security: silent loss of sensitivity
-     - The calibrator's final check (a trip at c - 1, then two quiet decisions at c + G) is not
-       built yet.
-     - pending (``logic_bench``, ``strike_during_calibration``)
+     - The calibrator's final check (DR-15). In the logic bench a 100 ns strike at cycles 27 and 28
+       still passed a check that read c - 1 right after the stop, so the check reads c + G first.
+     - logic bench (``logic_bench``); the channel run with a strike during calibration is pending
+       (``strike_during_calibration``)
    * - DR-33
      - Fine steps forced over a window after each edge end before the latch has decided at
        ss_cold, and ngspice cuts the integration order at every breakpoint.

@@ -160,6 +160,7 @@ def search(trips, start=TOP_CODE, guard=GUARD, *, confirm=CONFIRM, discard=DISCA
 
 # FINAL CHECK
 WAITING = "waiting"
+CHECK_HIGH = "check_high"
 CHECK_LOW = "check_low"
 CHECK_QUIET = "check_quiet"
 FINISHED = "finished"
@@ -168,11 +169,12 @@ FINISHED = "finished"
 class FinalCheck:
     """The final check of one latch after its search has stopped, as the RTL's phases after SEARCHING.
 
-    The latch holds its trip code (or its bounding code) until both latches have stopped. A latch in error (no trip down to
-    code 0, or a trip above TOP_CODE - guard) then finishes at its bounding code. Any other latch
-    goes to c - 1, one code below its confirmed trip code c (code 0 for a trip at 0), for `check`
-    reads, the last of which must trip, and then up to c + guard for QUIET reads, each of which must
-    be quiet. A failure sets error. The code once finished is the search's final code.
+    The latch holds its trip code (or its bounding code) until both latches have stopped. A latch in
+    error (no trip down to code 0, or a trip above TOP_CODE - guard) then finishes at its bounding
+    code. Any other latch goes to c + guard for QUIET reads, then to c - 1, one code below its
+    confirmed trip code c (code 0 for a trip at 0), for `check` reads, the last of which must trip,
+    and back to c + guard for QUIET reads. Every read at c + guard must be quiet. A failure sets
+    error. The code once finished is the search's final code.
     """
 
     def __init__(self, search, check=CHECK):
@@ -213,8 +215,16 @@ class FinalCheck:
                 if self._error:
                     self._phase = FINISHED
                 else:
-                    self._code = max(self.trip_code - 1, 0)
-                    self._phase = CHECK_LOW
+                    self._code = self.final_code
+                    self._phase = CHECK_HIGH
+        elif self._phase == CHECK_HIGH:
+            self._error = self._error or trip
+            if self._count != QUIET - 1:
+                self._count += 1
+            else:
+                self._code = max(self.trip_code - 1, 0)
+                self._count = 0
+                self._phase = CHECK_LOW
         elif self._phase == CHECK_LOW:
             if self._count != self.check - 1:
                 self._count += 1

@@ -51,14 +51,17 @@ module calibrator #(
     // STATE OF ONE LATCH
     // SEARCHING steps the code down and confirms a trip. WAITING holds the trip code c (or the
     // bounding code of a latch in error) until both latches have stopped, because a guard step kicks
-    // the other latch's next decision by up to 5 mV while it still searches. CHECK_LOW holds c - 1 for CHECK reads, the
-    // last of which must trip, and CHECK_QUIET holds c + G for QUIET reads, each of which must be
-    // quiet. FINISHED holds the code.
+    // the other latch's next decision by up to 5 mV while it still searches. CHECK_HIGH holds c + G
+    // for QUIET reads and CHECK_LOW c - 1 for CHECK reads, the last of which must trip, then
+    // CHECK_QUIET holds c + G for QUIET reads again. Every read at c + G must be quiet. The first
+    // quiet reads come before c - 1, so a strike that lasted through the confirm either trips them
+    // or has decayed by the judged read at c - 1. FINISHED holds the code.
     localparam logic [2:0] SEARCHING   = 3'd0;
     localparam logic [2:0] WAITING     = 3'd1;
-    localparam logic [2:0] CHECK_LOW   = 3'd2;
-    localparam logic [2:0] CHECK_QUIET = 3'd3;
-    localparam logic [2:0] FINISHED    = 3'd4;
+    localparam logic [2:0] CHECK_HIGH  = 3'd2;
+    localparam logic [2:0] CHECK_LOW   = 3'd3;
+    localparam logic [2:0] CHECK_QUIET = 3'd4;
+    localparam logic [2:0] FINISHED    = 3'd5;
 
     typedef struct packed {
         logic [4:0]              code;       // code in force, on the latch's TRIM pins
@@ -130,10 +133,20 @@ module calibrator #(
                     if (now.error) begin
                         next.phase = FINISHED;
                     end else begin
-                        next.code = check_code(now.trip);
-                        next.phase = CHECK_LOW;
+                        next.code = now.trip + GUARD_CODES;
+                        next.phase = CHECK_HIGH;
                     end
                 end
+            CHECK_HIGH: begin
+                next.error = now.error | trip;
+                if (now.count != LAST_QUIET) begin
+                    next.count = now.count + 1'b1;
+                end else begin
+                    next.code = check_code(now.trip);
+                    next.count = '0;
+                    next.phase = CHECK_LOW;
+                end
+            end
             CHECK_LOW:
                 if (now.count != LAST_CHECK) begin
                     next.count = now.count + 1'b1;

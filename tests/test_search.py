@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from doowell.calibrator import (CHECK, CHECK_LOW, CHECK_QUIET, CONFIRM, DISCARD, FINISHED, GUARD, QUIET, SETTLE,
+from doowell.calibrator import (CHECK, CHECK_HIGH, CHECK_LOW, CHECK_QUIET, CONFIRM, DISCARD, FINISHED, GUARD, QUIET, SETTLE,
                                 SYNC, TOP_CODE, WAITING, Calibration, FinalCheck, IncompleteSearch, Latch,
                                 LatchSearch, SearchError, search)
 
@@ -186,6 +186,10 @@ CASES = {
     "quiet_read_trips_b": (steady(9), trips_in(12, CHECK_QUIET, {QUIET - 1}), (18, 9, False), (21, 12, False),
                            28, 25, True),
     "waiting_trips": (trips_in(20, WAITING), steady(7), (29, 20, False), (16, 7, False), 17, 30, False),
+    # The first quiet reads at c + G come before c - 1, so a trip there fails too.
+    "high_read_trips_a": (trips_in(12, CHECK_HIGH, {0}), steady(9), (21, 12, False), (18, 9, False), 25, 28, True),
+    "high_read_trips_b": (steady(9), trips_in(12, CHECK_HIGH, {QUIET - 1}), (18, 9, False), (21, 12, False),
+                          28, 25, True),
 }
 
 
@@ -219,17 +223,17 @@ def test_rtl_and_model_agree_read_by_read(bench_image, name):
 
 
 def test_check_codes_read_by_read():
-    # Latch A stops first and waits at its trip code 12 until B stops at its read 28; each then reads CHECK
-    # decisions at c - 1 and QUIET at c + G.
+    # Latch A stops first and waits at its trip code 12 until B stops at its read 28; each then reads QUIET
+    # decisions at c + G, CHECK at c - 1 and QUIET at c + G again.
     trips, calibration = record(steady(12), steady(9), after=())
     codes, _ = model_codes(trips)
     stop_a, stop_b = 25, 28
-    assert codes["a"][stop_a + 1:] == codes_from((12, stop_b - stop_a + 1), (11, CHECK), (21, QUIET))
-    assert codes["b"][stop_b + 1:] == codes_from((9, 1), (8, CHECK), (18, QUIET))
+    assert codes["a"][stop_a + 1:] == codes_from((12, stop_b - stop_a + 1), (21, QUIET), (11, CHECK), (21, QUIET))
+    assert codes["b"][stop_b + 1:] == codes_from((9, 1), (18, QUIET), (8, CHECK), (18, QUIET))
     # A sees B's stop at its next read, B at its own next read, so both finish at the same read.
-    assert calibration.latches["a"].finish_read == stop_b + 1 + CHECK + QUIET
-    assert calibration.latches["b"].finish_read == stop_b + 1 + CHECK + QUIET
-    assert calibration.done_cycle() == stop_b + 3 + CHECK + QUIET
+    assert calibration.latches["a"].finish_read == stop_b + 1 + QUIET + CHECK + QUIET
+    assert calibration.latches["b"].finish_read == stop_b + 1 + QUIET + CHECK + QUIET
+    assert calibration.done_cycle() == stop_b + 3 + QUIET + CHECK + QUIET
 
 
 def test_a_latch_in_error_keeps_its_code_through_the_check():
@@ -400,12 +404,14 @@ def test_check_alone_known_answers():
     # Waits at its trip code while the other latch searches
     assert stopped.code == 12 and check.code == 12
     assert [check.read(True, False) for _ in range(3)] == [12, 12, 12] and check.phase == WAITING
-    # c - 1 for CHECK reads; only the last counts
-    assert check.read(False, True) == 11 and check.phase == CHECK_LOW
+    # c + G for QUIET reads once the other latch has stopped, then c - 1 for CHECK reads; only the last counts
+    assert check.read(False, True) == 21 and check.phase == CHECK_HIGH
+    assert [check.read(False, True) for _ in range(QUIET)] == [21] * (QUIET - 1) + [11]
+    assert check.phase == CHECK_LOW
     assert [check.read(trip, True) for trip in [False] * (CHECK - 1) + [True]] == [11] * (CHECK - 1) + [21]
     assert check.phase == CHECK_QUIET and not check.error
     assert [check.read(False, True) for _ in range(QUIET)] == [21] * QUIET
-    assert check.finished and not check.error and check.reads == 3 + 1 + CHECK + QUIET
+    assert check.finished and not check.error and check.reads == 3 + 1 + QUIET + CHECK + QUIET
     # A finished check ignores its decisions
     assert check.read(True, True) == 21 and not check.error
 

@@ -99,15 +99,16 @@ module calibrator_tb;
         end
     end
 
-    // Every code change during calibration is one step down (the search, and the final check's
-    // step to c - 1), except the check's step up to c + G (GUARD + 1, or GUARD after a trip at
-    // code 0) and the bounding codes of an error (31, or GUARD after code 0).
+    // Every code change during calibration is one step down (the search), or one of the final
+    // check's steps (GUARD up from c, GUARD + 1 down to c - 1 and up again, GUARD both ways after a
+    // trip at code 0), or a bounding code of an error (31, or GUARD after code 0).
     int bad_steps = 0;
     logic [4:0] last_a = 5'd31, last_b = 5'd31;
 
     function automatic bit good_step(logic [4:0] last, logic [4:0] now);
-        return now == last - 5'd1 || now == 5'd31 || int'(now) == int'(last) + GUARD + 1
-            || (last == 5'd0 && now == 5'(GUARD));
+        return now == last - 5'd1 || now == 5'd31 || int'(now) == int'(last) + GUARD
+            || int'(now) == int'(last) - GUARD - 1 || int'(now) == int'(last) + GUARD + 1
+            || (last == 5'(GUARD) && now == 5'd0);
     endfunction
 
     always @(TRIMA) begin
