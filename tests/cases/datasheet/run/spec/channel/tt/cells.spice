@@ -1,0 +1,3 @@
+* The cells of bench channel
+* sampler
+* strongarm_core, extracted by Magic

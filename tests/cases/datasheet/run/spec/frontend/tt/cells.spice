@@ -1,0 +1,3 @@
+* The cells of bench frontend
+* sampler
+* follower

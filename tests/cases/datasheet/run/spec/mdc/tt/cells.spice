@@ -1,0 +1,3 @@
+* The cells of bench mdc
+* sampler
+* strongarm_core, extracted by Magic

@@ -1,0 +1,3 @@
+* The cells of bench threshold
+* sampler
+* strongarm_core, extracted by Magic
