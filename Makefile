@@ -12,7 +12,7 @@ KIT_CELLS := sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__inv_1
 
 XSCHEM = mkdir -p "$$HOME/.xschem" && xschem --rcfile $(XSCHEMRC) -n -s -q -x
 
-.PHONY: all netlists cosim test channel clean schematics crossings detection-map
+.PHONY: all netlists cosim test channel clean schematics crossings detection-map datasheet plots
 all: netlists build/lib/kitcells.spice cosim layout
 
 netlists: $(SIM_NETLISTS) $(LVS_NETLISTS)
@@ -77,7 +77,6 @@ crossings: all
 # LAYOUT
 # The strongarm core is drawn by one Magic script. The GDS is built here and never committed.
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-PYTHON_EXE ?= python3
 
 .PHONY: layout layout-png
 layout: build/layout/strongarm_core.gds
@@ -91,12 +90,29 @@ build/layout/strongarm_core.gds: layout/strongarm_core.tcl
 
 layout-png: doc/strongarm_core_layout.png
 
-doc/strongarm_core_layout.png: build/layout/strongarm_core.gds layout/plot.py
-	$(PYTHON_EXE) layout/plot.py $< $@
+doc/strongarm_core_layout.png: build/layout/strongarm_core.gds scripts/plot_layout.py
+	klayout -zz -r scripts/plot_layout.py -rd gds=$< -rd png=$@
+
+# DATASHEET
+# The results table and the plots come from recorded runs. RUN is a signoff run folder of the channel,
+# and COMMIT names its commit when the folder lies outside the checkout that made it.
+RUN ?= build/signoff/doowell
+COMMIT ?=
+COMMIT_OPTION = $(if $(COMMIT),--commit $(COMMIT))
+
+datasheet:
+	$(PYTHON) scripts/datasheet.py $(RUN) $(COMMIT_OPTION)
+
+plots: layout-png
+	$(PYTHON) scripts/plot_threshold.py $(RUN) doc/threshold.png $(COMMIT_OPTION)
+	$(PYTHON) scripts/plot_detection.py $(DETECTION_RUN)/detection/detection.csv $(RUN) doc/detection_map.png \
+	  $(COMMIT_OPTION)
+	$(PYTHON) scripts/plot_calibration.py doc/calibration_trace.png
 
 # DETECTION MAP
-# The model over pulse width and amplitude at each corner, outside CI. The model bench runs once
-# into DETECTION_RUN unless that run is already recorded there, and the map is drawn from it.
+# The model over pulse width at each corner, outside CI. The model bench runs once into DETECTION_RUN
+# unless that run is already recorded there, and the map is swept from it and drawn with the
+# transistor figures of RUN.
 DETECTION_RUN ?= build/detection-map
 DETECTION_CORNERS ?= tt,ss_cold,ff_hot
 
@@ -104,4 +120,6 @@ detection-map: all
 	@if [ ! -d $(DETECTION_RUN)/spec/model ]; then \
 	  signoff sim signoff/doowell.toml model --corner $(DETECTION_CORNERS) -j 2 --out $(DETECTION_RUN) \
 	    > $(DETECTION_RUN).log 2>&1; cat $(DETECTION_RUN).log; fi
-	$(PYTHON) -m doowell.detection $(DETECTION_RUN) doc/detection_map.png
+	$(PYTHON) -m doowell.detection $(DETECTION_RUN)
+	$(PYTHON) scripts/plot_detection.py $(DETECTION_RUN)/detection/detection.csv $(RUN) doc/detection_map.png \
+	  $(COMMIT_OPTION)
