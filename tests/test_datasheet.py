@@ -101,6 +101,20 @@ def test_garbled_report_fails(run_copy):
         make_table(run_copy)
 
 
+def test_open_items_in_their_order(tmp_path):
+    items = datasheet.open_items(CASE / "signoff" / "pending")
+    assert items == [("doowell:spec:threshold_sigma_b", "sigma of latch B over its limit at every corner"),
+                     ("cpu_budget", "a row that is not a spec row")]
+    text = datasheet.open_items_rst(items, "signoff/pending")
+    assert "   * - ``cpu_budget``\n     - a row that is not a spec row\n" in text
+    garbled = tmp_path / "pending"
+    garbled.write_text("lgnd_replica\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.open_items(garbled)
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.open_items(tmp_path / "missing")
+
+
 def test_readme_block_is_replaced():
     lines, absent = make_table()
     block = datasheet.markdown(lines, absent, datasheet.source_line("build/run", "abc1234"))
