@@ -1335,16 +1335,16 @@ Detection map
 
 ``make detection-map`` runs the model bench at each corner into ``build/detection-map`` unless that
 run is recorded there already, and ``doowell/detection.py`` sweeps the model from it over widths of
-100 ps to 1 us (13 widths) and draws ``doc/detection_map.png``. A detection counts when ALARM rises
-within the pulse and two cycles after it, so long pulses are not cut short by the two-cycle rule of
-the mdc row. The PNG is drawn without matplotlib, which is not installed here, so it has no
-lettering. There is one panel a corner (tt, ss_cold, ff_hot from left to right). Width runs from
-100 ps to 1 us across in log scale and amplitude from 1 uA to 100 mA up, with grey lines at each
-decade and red lines at 10 ns and 40 uA. Green is detected at every phase, yellow at some phases,
-grey at none. The PNG's comment names the run folder.
+100 ps to 1 us (13 widths) into ``detection/detection.csv`` in the run folder, whose first line names
+the run and the commit. A detection counts when ALARM rises within the pulse and two cycles after
+it, so long pulses are not cut short by the two-cycle rule of the mdc row. ``scripts/plot_detection.py``
+draws ``doc/detection_map.png`` from that table with matplotlib: the worst-phase current over width
+at each corner, the best phase as a band, and the transistor figures of a signoff run (mdc at 10 ns,
+picosecond at 100 ps) as points. The first map was drawn without matplotlib and had no lettering.
 
-The map in ``doc/detection_map.png`` comes from the model with the parameters of the run at commit
-cf45b4b above, at all three corners. Worst-phase figures from it:
+The sweep of the run at commit cf45b4b above covers all three corners. Its run folder is no longer
+XX
+log. Worst-phase figures from it:
 
 .. list-table::
    :header-rows: 1
