@@ -6,14 +6,11 @@ import subprocess
 import sys
 from pathlib import Path
 
-import matplotlib
-
-matplotlib.use("Agg")
-import matplotlib.pyplot as plt  # noqa: E402
+from matplotlib.figure import Figure
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from doowell.calibrator import Calibration  # noqa: E402
+from doowell.calibrator import Calibration
 
 BENCH = "model/trace_tb.sv"
 SOURCES = (BENCH, "model/doowell.sv", "model/channel.sv", "rtl/calibrator.sv")
@@ -77,8 +74,8 @@ def check_with_model(reads):
 
 
 def draw(release, reads, title, png):
-    figure, (codes, flags) = plt.subplots(2, 1, figsize=(6.4, 4.2), dpi=100, sharex=True,
-                                          gridspec_kw={"height_ratios": (4, 1)})
+    figure = Figure(figsize=(6.4, 4.2), dpi=100)
+    codes, flags = figure.subplots(2, 1, sharex=True, gridspec_kw={"height_ratios": (4, 1)})
     cycle = [(read["time"] - release) / PERIOD_NS for read in reads]
     first = min(c for c, read in zip(cycle, reads) if read["counted"])
     codes.axvspan(0, first, color="grey", alpha=0.12, lw=0)

@@ -7,14 +7,11 @@ import re
 import sys
 from pathlib import Path
 
-import matplotlib
-
-matplotlib.use("Agg")
-import matplotlib.pyplot as plt  # noqa: E402
-import numpy as np  # noqa: E402
+from matplotlib.figure import Figure
+import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import datasheet  # noqa: E402
+import datasheet
 
 COLOURS = {"tt": "#1f77b4", "ss_cold": "#2ca02c", "ff_hot": "#d62728"}
 SOURCE = re.compile(r"^# swept by .* run in (?P<run>\S+), commit (?P<commit>\w+)")
@@ -64,7 +61,8 @@ def transistor_points(values, corners=datasheet.CORNERS):
 
 
 def draw(sweep, points, title, png):
-    figure, axes = plt.subplots(figsize=(6.4, 4.2), dpi=100)
+    figure = Figure(figsize=(6.4, 4.2), dpi=100)
+    axes = figure.subplots()
     micro = 1e6
     for corner, table in sweep.items():
         colour = COLOURS.get(corner, "black")

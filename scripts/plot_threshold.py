@@ -4,14 +4,11 @@ import re
 import sys
 from pathlib import Path
 
-import matplotlib
-
-matplotlib.use("Agg")
-import matplotlib.pyplot as plt  # noqa: E402
-import numpy as np  # noqa: E402
+from matplotlib.figure import Figure
+import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import datasheet  # noqa: E402
+import datasheet
 
 FIGURES = (("thresh_mv", "latch A, trimmed"), ("thresh_b_mv", "latch B, trimmed"), ("untrimmed_mv", "latch A, code 20"))
 COLOURS = ("#1f77b4", "#ff7f0e", "#7f7f7f")
@@ -61,7 +58,8 @@ def check_against_run(samples, values):
 
 def draw(samples, title, png):
     corners = list(samples)
-    figure, axes = plt.subplots(figsize=(6.4, 3.8), dpi=100)
+    figure = Figure(figsize=(6.4, 3.8), dpi=100)
+    axes = figure.subplots()
     axes.axhspan(*MEAN_LIMIT, color="#2ca02c", alpha=0.12, lw=0, label="limit on the mean")
     for position, corner in enumerate(corners):
         table = samples[corner]
