@@ -12,7 +12,7 @@ KIT_CELLS := sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__inv_1
 
 XSCHEM = mkdir -p "$$HOME/.xschem" && xschem --rcfile $(XSCHEMRC) -n -s -q -x
 
-.PHONY: all netlists cosim test channel clean schematics crossings detection-map datasheet plots
+.PHONY: all netlists cosim test channel clean schematics crossings detection-map strike-calibration datasheet plots
 all: netlists build/lib/kitcells.spice cosim layout
 
 netlists: $(SIM_NETLISTS) $(LVS_NETLISTS)
@@ -64,6 +64,15 @@ test: build/cosim/calibrator.vvp
 
 channel: all
 	signoff sim signoff/doowell.toml channel --corner tt
+
+# STRIKE DURING CALIBRATION
+# The channel at tt with a 40 uA strike of 100 ns at two cycles of calibration, beside the plain deck, outside CI.
+STRIKE_CYCLES := 13 20
+
+strike-calibration: all
+	$(PYTHON) scripts/strike_decks.py build/strike --cycles $(STRIKE_CYCLES)
+	signoff sim benches/strike.toml channel $(STRIKE_CYCLES:%=strike_%) --corner tt -j 3 \
+	  --out build/strike/runs > build/strike/strike.log 2>&1; status=$$?; cat build/strike/strike.log; exit $$status
 
 # CROSSINGS
 # Channel and strongarm once at each corner of benches/crossings.toml, outside CI.

@@ -8,8 +8,9 @@ import numpy as np
 from . import results, signals
 
 DECK = Path(__file__).resolve().parent.parent / "benches" / "channel.spice"
+TRIMS = {latch: [f"v(trim{latch}{bit})" for bit in range(5)] for latch in "ab"}
 VECTORS = ["time", "v(rst_n)", "v(en)", "v(tripa)", "v(tripb)", "v(alarm)", "v(clr)", "v(cal_done)",
-           "v(cal_err)", "v(xch.inw)", "v(xch.inr)", "i(vdd)"]
+           "v(cal_err)", "v(xch.inw)", "v(xch.inr)", "i(vdd)"] + TRIMS["a"] + TRIMS["b"]
 IDLE_CYCLES = 100
 WAKE_SETTLE_CYCLES = 8
 
@@ -28,6 +29,12 @@ def decision_reads(columns, latch, start, stop, plan, vdd):
     at = offset + period * np.arange(first, first + int(round((stop - start) / period)))
     at = at[(at >= start) & (at < stop)] + 0.45 * period
     return signals.logic(columns["time"], columns[f"v(trip{latch})"], at, vdd)
+
+
+def code_at(columns, latch, at, vdd):
+    """A latch's trim code on the calibrator's pins at a time."""
+    bits = [signals.logic(columns["time"], columns[node], [at], vdd)[0] for node in TRIMS[latch]]
+    return sum(int(bit) << index for index, bit in enumerate(bits))
 
 
 def rises(columns, node, start, stop, vdd):
@@ -49,6 +56,8 @@ def figures(columns, plan, vdd):
     error = calibrated and level("v(cal_err)", done + period / 4)
     out["cal_cycles"] = (done - plan["trel"]) / period if done is not None else (plan["tstop"] - plan["trel"]) / period
     out["cal_err"] = int(error)
+    for latch in "ab":
+        out[f"code_{latch}"] = code_at(columns, latch, done + period, vdd) if done is not None else -1
 
     # IDLE
     idle_end = plan["tidle"] + IDLE_CYCLES * period
@@ -88,7 +97,8 @@ def main():
     directory = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ["SIGNOFF_VDD"])
     columns = results.read_wrdata(directory / "channel.dat", VECTORS)
-    for name, value in figures(columns, schedule(), vdd).items():
+    # the schedule of the deck that ran, which a variant deck may have moved
+    for name, value in figures(columns, schedule(directory / "run.sp"), vdd).items():
         print(f"{name} = {value:.6g}")
 
 

@@ -23,8 +23,11 @@ def spice_number(text):
 
 def deck_params(path):
     """The numeric .param values of a deck; a brace expression is not a number and fails when asked for."""
+    path = Path(path)
+    if not path.exists():
+        raise ResultError(f"no deck {path}")
     params = {}
-    for line in Path(path).read_text().splitlines():
+    for line in path.read_text().splitlines():
         words = line.split()
         if words[:1] == [".param"]:
             for item in words[1:]:

@@ -7,6 +7,7 @@ from doowell.results import ResultError, read_wrdata
 VDD = 1.8
 PLAN = channel.schedule()
 T = PLAN["tper"]
+CODES = {"a": 19, "b": 20}  # trim codes from 31 once calibrated
 
 
 def square(time, edges, start=0):
@@ -37,6 +38,10 @@ def scenario(**change):
     columns = {"time": time}
     for name, (times, start) in edges.items():
         columns[name] = square(time, times, start)
+    for latch, code in CODES.items():
+        for bit in range(5):
+            high = (code >> bit) & 1
+            columns.setdefault(f"v(trim{latch}{bit})", square(time, [] if high else [done - 2 * T], 1))
     columns["v(xch.inw)"] = np.full_like(time, 0.7)
     columns["v(xch.inr)"] = np.full_like(time, 0.69)
     # different supply currents in calibration, idle and after the strike catch a wrong power window
@@ -55,6 +60,29 @@ def test_a_working_channel():
     assert out["power_uw"] == pytest.approx(36.0, rel=1e-3)
     assert out["strike_latency_cycles"] == pytest.approx(1.2, abs=0.01)
     assert out["wake_alarms"] == 0
+    assert (out["code_a"], out["code_b"]) == (19, 20)
+
+
+def test_codes_in_both_orders_and_bit_order():
+    columns = scenario()
+    swapped = dict(columns)
+    for bit in range(5):
+        swapped[f"v(trima{bit})"], swapped[f"v(trimb{bit})"] = columns[f"v(trimb{bit})"], columns[f"v(trima{bit})"]
+    out = channel.figures(swapped, PLAN, VDD)
+    assert (out["code_a"], out["code_b"]) == (20, 19)
+    # bits read from the top down would give 25 and 5
+    reversed_a = dict(columns)
+    for bit in range(5):
+        reversed_a[f"v(trima{bit})"] = columns[f"v(trima{4 - bit})"]
+    assert channel.figures(reversed_a, PLAN, VDD)["code_a"] == 25
+
+
+def test_schedule_from_the_deck_that_ran(tmp_path):
+    deck = tmp_path / "run.sp"
+    deck.write_text(channel.DECK.read_text().replace("tstrike=4262.5n", "tstrike=611n"))
+    assert channel.schedule(deck)["tstrike"] == pytest.approx(611e-9)
+    with pytest.raises(ResultError):
+        channel.schedule(tmp_path / "missing.sp")
 
 
 def test_an_idle_trip_is_an_alarm():
