@@ -39,7 +39,7 @@ Xlal ALARM VDDF 0 load
 .save v(clk) v(rst_n) v(en) v(tripa) v(tripb) v(alarm) v(clr) v(cal_done) v(cal_err) v(well)
 + v(xch.inw) v(xch.inr) i(vdd)
 + v(trima4) v(trima3) v(trima2) v(trima1) v(trima0) v(trimb4) v(trimb3) v(trimb2) v(trimb1) v(trimb0)
-.option method=gear xtrtol=1 klu bypass=1
+.option method=gear reltol=5e-4 xtrtol=1.5 klu bypass=1
 * A largest step over 0.25 ns lets a decided latch flip to its other state in a quiet stretch.
 .tran 100p 5612.5n 0 0.25n
 

@@ -1164,7 +1164,7 @@ that the per-bench budgets would be reset from.
      - 300
    * - channel
      - one deck of 225 cycles
-     - 522 to 636
+     - 554 with one OpenMP thread and the final check, 672 before the final check
      - 300
    * - mdc
      - 30 runs
@@ -1183,7 +1183,7 @@ that the per-bench budgets would be reset from.
      - 274 (after merge e3bf605, machine shared with another worker)
      - 400
    * - logic
-     - 326 cases in Icarus
+     - 340 cases in Icarus
      - 4
      - in the 1,200 below
    * - noise, leakage, phases, frontend
@@ -1204,9 +1204,29 @@ with the extracted core and trtol 7, 2.21 s with the schematic core and trtol 1 
 schematic core and trtol 7 (ten cycles each, one probe on a shared machine), so trtol 1 is most of
 the rise. About 270 of the 320 time points a cycle fall within a nanosecond of a PHI edge. A code change costs about 0.9 s more, in the trim latches, bit lines and
 legs. The threshold bench's 90 samples are about two thirds of the run. The cuts already made are
-the read-by-read transient (one transient a sample in place of 8 to 14), the search from code 13,
+the read-by-read transient (one transient a sample in place of 8 to 14), the search from code 14,
 the lead of the well ramp over the code change and the untrimmed read skipped at code 20. The
 budget is missed (``cpu_budget`` in ``signoff/pending``).
+
+- The deck benches (channel, frontend, leakage, phases) ran with ngspice's default of two OpenMP
+  threads, against the rule of one thread a run. They now set one. A ten-cycle probe of the
+  channel netlist took 72.5 CPU seconds with two threads and 39.4 with one, at 44 and 40 s of wall
+  time.
+- Every command bench session pays for its netlist before the first time point: 6.5 CPU seconds
+  to load it and about 9 s with the operating point, on one thread. The threshold bench's 90
+  sessions pay about 800 s of it, and the kit's models are most of the load (string matching in
+  the subcircuit expansion).
+- A nominal threshold sample at tt (probe with marks in the bench's code) ended its search after
+  9.8 cycles, with both latches tripping at code 11 from a start at 14, and read both thresholds
+  on the ramp from decision 13 to 22, 22.8 cycles in all with the untrimmed read skipped. A
+  sample reads at least about 20 cycles in this scheme (search 10, settle 3, ramp 7), so 90
+  samples need about 5,000 s over the netlists' 800 s at 2.4 to 2.7 CPU seconds a cycle, against
+  the plan's 5,400 for the bench. With the channel (three decks of 225 cycles), the strongarm
+  bench (215 cycles a corner), mdc, picosecond, model, convergence and the faults, the whole run
+  stays near 19,000 to 20,000 s.
+- Gear up to order 3 took a probe reading at tt to 0.65 of the CPU but not at ss_cold (1.0),
+  and with trtol 2 it missed the reference by 1.2 mV at ss_cold (Converged decisions). No option
+  set that we tried cuts the cycle's cost without moving a decision.
 
 Real-number model
 -----------------

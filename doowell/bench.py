@@ -144,8 +144,9 @@ def deck_text(env, title, saves, solver="klu"):
         "Xch VDD 0 WELL IBIAS EN CLK TRIMA4 TRIMA3 TRIMA2 TRIMA1 TRIMA0 TRIMB4 TRIMB3 TRIMB2 TRIMB1 TRIMB0 CLR TRIPA TRIPB ALARM channel",
         "Xla TRIPA VDDF 0 load", "Xlb TRIPB VDDF 0 load", "Xlal ALARM VDDF 0 load",
         # device bypass and KLU halve the CPU time of a transient; .noise needs the default solver
-        # trtol 1 keeps a decision within 0.5 mV of a reference at reltol 1e-5 and a 10 ps step
-        ".option method=gear noinit trtol=1" + (" klu bypass=1" if solver == "klu" else ""),
+        # reltol 5e-4 with trtol 1.5 keeps a decision within 0.25 mV of a reference at reltol 1e-5 and a
+        # 10 ps step at every corner, for about a tenth more CPU than trtol 1, which read 0.3 to 0.5 mV low at tt
+        ".option method=gear noinit reltol=5e-4 trtol=1.5" + (" klu bypass=1" if solver == "klu" else ""),
         ".save " + " ".join(f"v({node})" for node in saves),
         ".end",
     ]

@@ -48,7 +48,7 @@ def main():
     }, [f"latch A at code {CODE} with latch B at code {CODE}, no mismatch, read on rising ramps of "
         f"{FINE_SLOPE_MV:g} mV a cycle after four decisions at a steady level",
         f"reference: reltol {REFERENCE_RELTOL:g} and a largest step of {REFERENCE_STEP * 1e12:g} ps; the benches: "
-        "gear, reltol 1e-3, trtol 1, a largest step of 0.25 ns, KLU and bypass"])
+        "gear, reltol 5e-4, trtol 1.5, a largest step of 0.25 ns, KLU and bypass"])
 
 
 if __name__ == "__main__":
