@@ -30,8 +30,9 @@ Converged decisions
 With the drawn core extracted and the first benches' options (gear, reltol 1e-3, a largest step of
 0.25 ns, trtol 7), a latch near its trip point alternated its decision from one cycle to the next
 at a steady well level, and its trip point sat about 2 mV away from a run at tight numerics. Every
-transient bench now runs with trtol 1, and the channel deck with xtrtol 1, since XSPICE sets the
-analog part's trtol apart.
+transient bench now runs with reltol 5e-4 and trtol 1.5, and the channel deck with reltol 5e-4 and
+xtrtol 1.5, since XSPICE sets the analog part's trtol apart. trtol 1 at reltol 1e-3 came first and
+served until a run at tt read it 0.61 mV off (below).
 
 The convergence bench reads latch A's trip point at code 20, with latch B at code 20 and no
 mismatch, on a ramp of 0.25 mV a cycle that starts after four decisions at a steady level. It
@@ -52,7 +53,7 @@ only roughly.
      - 54.39
      - 53.74
      - about 17
-   * - trtol 1, largest step 0.25 ns (kept)
+   * - trtol 1, largest step 0.25 ns (kept until the tt readings below)
      - 54.20 and 54.32 (two runs)
      - 53.39, decisions mixed over 0.48 mV
      - 2.4 to 3.4
@@ -111,7 +112,7 @@ The two rows with the largest step give the growth in time points of a ten-cycle
    * - reference: reltol 1e-5, largest step 10 ps
      - 56.21, 56.22, 56.74 (decisions mixed over 0.49 mV)
      - about 7
-   * - trtol 1, largest step 0.25 ns (kept)
+   * - trtol 1, largest step 0.25 ns (kept until then)
      - 55.66, 55.89, 55.90, 56.04
      - 1
    * - trtol 1, largest step 0.2 ns
@@ -135,15 +136,25 @@ The two rows with the largest step give the growth in time points of a ten-cycle
    * - trtol 2, gear up to order 3
      - 56.16 at tt, 53.40 at ss_cold (1.2 mV under the reference)
      - 0.4 at tt, 1.4 at ss_cold
+   * - trtol 2, reltol 5e-4
+     - 55.92 at tt, 54.21 at ss_cold
+     - not measured
+   * - trtol 1.5, reltol 5e-4 (now kept)
+     - 56.16 at tt, 54.44 at ss_cold, 53.92 at ff_hot (mixed over 0.51 mV)
+     - 1.10 in time points, 1.02 in CPU
 
 - Every option set, the reference included, moves by up to 0.5 mV with the ramp's start at tt,
   which matches the hysteresis of 0.49 mV that the strongarm bench reads there. The benches'
-  options read 0.3 to 0.5 mV under the tighter sets at tt, so the row stays near its limit there
-  and is kept in ``signoff/pending`` until a run meets it.
-- Three attempts are recorded for this row: trtol 1 in place of 7, the rising reading from one
-  start, and the option sets of the table. A largest step of 0.15 or 0.2 ns did not move the
-  reading. reltol 5e-4 and trtol 0.5 read within 0.4 mV of the reference at 1.6 to 2 times the
-  CPU, which the budget cannot carry (``cpu_budget``).
+  options of that time (trtol 1, reltol 1e-3) read 0.3 to 0.5 mV under the tighter sets at tt.
+- A largest step of 0.15 or 0.2 ns did not move the reading. reltol 5e-4 with trtol 1 read
+  within 0.1 mV of the reference at tt at about 1.6 times the CPU. Each Newton iteration stops
+  once a node moves by less than reltol of its level, about 1 mV on a node near 1 V at reltol
+  1e-3, which is more than the decision's input error that we aim for, so reltol rather than the
+  step sets the reading. reltol 5e-4 with trtol 1.5 gave back most of the time points, at 1.10
+  times the time points and 1.02 times the CPU of trtol 1 on a ten-cycle probe at tt, and read
+  within 0.05, 0.22 and 0.02 mV of the reference readings at tt, ss_cold and ff_hot (ss_cold
+  against 54.60 and 54.66 mV, the reference's readings from two starts). Every transient bench
+  and the channel deck now run with it, and the convergence bench reads it against the reference.
 
 Search read by read
 -------------------
@@ -1037,7 +1048,8 @@ Co-simulation
   every output low, which clears CLR and arms the alarm. The channel bench requires CLR to be high
   during reset, so such a run reports ``works = 0``.
 - XSPICE cuts ``trtol`` to 1 for the whole circuit, and ``xtrtol`` sets the analog part's again.
-  The channel deck now sets ``xtrtol=1``, the benches' converged value (it was 7).
+  The channel deck sets ``xtrtol``, to the benches' converged value (7 at first, then 1, now 1.5
+  with reltol 5e-4).
 
 Front end and bias
 ------------------

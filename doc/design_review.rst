@@ -214,9 +214,10 @@ it. Where no bench covers a finding yet, the table says so and the open item is 
        largest step, trtol 7), latch A in mismatch sample 1 at ss_cold alternated its decision at a
        steady well of 43 and 45 mV, and trip points were about 2 mV off a tight reference.
      - wrong figures on every threshold and step row
-     - Every transient bench runs with trtol 1, and the channel deck with xtrtol 1, checked
-       against a reference at reltol 1e-5 and a 10 ps largest step at every corner. The option
-       sets tried are in the design notes.
+     - Every transient bench runs with reltol 5e-4 and trtol 1.5, and the channel deck with
+       reltol 5e-4 and xtrtol 1.5, checked against a reference at reltol 1e-5 and a 10 ps largest
+       step at every corner. trtol 1 at reltol 1e-3 came first and read 0.3 to 0.5 mV low at tt.
+       The option sets tried are in the design notes.
      - ``trip_convergence`` (convergence bench, every corner)
    * - DR-27
      - After a trip the NAND set-reset pair loaded OUTW and OUTR differently (3.71 and 4.40 fF), so
@@ -265,7 +266,8 @@ it. Where no bench covers a finding yet, the table says so and the open item is 
      - Fine steps forced over a window after each edge end before the latch has decided at
        ss_cold, and ngspice cuts the integration order at every breakpoint.
      - breaks every threshold and step row at ss_cold
-     - No window breakpoints. trtol 1 over the whole transient, checked at every corner.
+     - No window breakpoints. One option set over the whole transient (now reltol 5e-4 and
+       trtol 1.5), checked at every corner.
      - ``trip_convergence``
    * - DR-34
      - With the extracted core and converged numerics the benches as they were would take 18,000
