@@ -12,7 +12,7 @@ KIT_CELLS := sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__inv_1
 
 XSCHEM = mkdir -p "$$HOME/.xschem" && xschem --rcfile $(XSCHEMRC) -n -s -q -x
 
-.PHONY: all netlists cosim test channel clean schematics crossings detection-map datasheet plots
+.PHONY: all netlists cosim test channel clean crossings detection-map datasheet plots
 all: netlists build/lib/kitcells.spice cosim layout
 
 netlists: $(SIM_NETLISTS) $(LVS_NETLISTS)
@@ -28,16 +28,6 @@ build/lvs/%.spice: cells/%.sch
 	@mkdir -p build/lvs
 	$(XSCHEM) --tcl 'set undo_type memory; set top_is_subckt 1; set lvs_ignore 1; set lvs_netlist 1' -o build/lvs -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
-
-# GENERATED SCHEMATIC
-# The strongarm's two leaves are committed; this target rewrites them from their table of devices.
-STRONGARM_LEAVES := strongarm_core strongarm_logic
-
-schematics:
-	for cell in $(STRONGARM_LEAVES); do \
-	  $(PYTHON) scripts/strongarm_cell.py $$cell > cells/$$cell.sch && \
-	  $(PYTHON) scripts/strongarm_cell.py $$cell --symbol > cells/$$cell.sym || exit 1; \
-	done
 
 # KIT CELLS FOR THE BENCH FIXTURES
 build/lib/kitcells.spice: $(KIT_SC) scripts/kit_cells.py

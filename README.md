@@ -132,14 +132,14 @@ SIGNOFF PASS. Only a last line of SIGNOFF PASS is signed off.
 
 | Path | Contents |
 |---|---|
-| `cells/` | the leaf schematics and their symbols; the strongarm's two leaves, `strongarm_core` and `strongarm_logic`, are written by `scripts/strongarm_cell.py` (`make schematics`) |
+| `cells/` | the leaf schematics and their symbols, the strongarm's two leaves (`strongarm_core` and `strongarm_logic`) among them |
 | `layout/` | the Magic script that draws the strongarm core (`make layout`) |
 | `spice/channel.spice` | the channel and the strongarm above the leaves, with wire-load estimates between blocks |
 | `rtl/` | the calibrator and its d_cosim wrapper; `rtl/flow/` holds its flow configuration, SDC, derate and timing script (`python3 -m doowell.flow`, run folder `build/flow`) |
 | `benches/` | the channel, leakage, phases, front-end and core decks, the shared fixtures (well model, bias sink, drivers and loads), and the corners of `make crossings` |
 | `model/` | the real-number model of the channel with the calibrator in its loop, the model's phase sweep, the logic bench (`model/logic_tb.sv`) and the calibration trace of the datasheet (`model/trace_tb.sv`) |
 | `doowell/` | the command benches and their measurements, and the model of the calibrator's search that they apply read by read; `doowell/detection.py` sweeps the model over pulse width (`make detection-map`) |
-| `tests/` | tests of the calibrator, of the search and check model against it, the reset test's bench (`tests/cases/reset_tb.sv`), tests of the measurements, and the planted faults |
+| `tests/` | tests of the calibrator, of the search and check model against it, the reset test's bench (`tests/cases/reset_tb.sv`), tests of the measurements, the strongarm leaves' netlists against their reference (`tests/cases/strongarm/`), and the planted faults |
 | `signoff/` | the sign-off configurations (the channel, and the drawn core alone), the copy of the locked limits, and the pending list |
-| `scripts/` | the strongarm leaves' generator, the kit cells for the fixtures, the datasheet's table (`scripts/datasheet.py`) and its plots (`scripts/plot_*.py`) |
+| `scripts/` | the netlist comparison (`scripts/compare_netlists.py`), the kit cells for the fixtures, the datasheet's table (`scripts/datasheet.py`) and its plots (`scripts/plot_*.py`) |
 | `doc/` | the datasheet with its generated includes (`results.rst`, `open_items.rst`) and plots (`make datasheet`, `make plots`), the design notes and the design review table |
