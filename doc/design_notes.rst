@@ -395,6 +395,30 @@ units. The buffers are now 2/0.15 um and 1/0.15 um. With latch B at code 20, lat
 at codes 13 to 17 went from 12.8, 17.6, 20.6, 21.6 and 26.1 mV to 7.9, 13.1, 18.3, 24.6 and
 29.4 mV, so the carry step went from 1.1 to 6.3 mV (ss_cold, probe).
 
+Hand-drawn strongarm leaves
+---------------------------
+
+The strongarm's two leaves (``cells/strongarm_core.sch`` and ``cells/strongarm_logic.sch``) are
+hand-drawn xschem schematics, with the reason for each size written beside its device or group.
+They replace schematics that a script wrote from a table of devices, and the circuit is unchanged.
+Each unit array of the core is a vectored instance (``MUNIT_W4[0:15]`` netlists as sixteen
+devices), so every unit keeps its own mismatch draw, and no device carries a multiplier.
+
+We compared the netlists that ``make netlists`` writes from the new schematics, with and without
+the wire estimates, against those of the generated schematics at commit 6cdb33e, which are kept in
+``tests/cases/strongarm/``. ``scripts/compare_netlists.py`` matches devices on model, W, L, nf,
+junction areas and perimeters and connections, with internal nets matched by what they connect,
+and then checks the order. ``tests/test_strongarm_netlists.py`` repeats both comparisons in
+``make test``.
+
+- Every device, port order and wire estimate matches in both leaves.
+- The logic leaf's netlists are the same line for line, so its mismatch draws do not move.
+- A vectored instance lists all its units together, so inside each trim group of the core the
+  switches now follow their units instead of alternating with them. Every other device keeps its
+  place. The benches simulate the extracted core, so no figure reads this order.
+- Array devices and their legs are named by index, for example ``XMUNIT_W4[7]`` on ``LEG_W4[7]``
+  in place of ``XMUNIT_W4_7`` on ``LEG_W4_7``.
+
 Drawn core against its wire estimates
 -------------------------------------
 
