@@ -1170,6 +1170,45 @@ at ss with 1.98 V). These results miss:
   corners (``guard_slope``).
 - Power passes 80 uW at ss with 1.98 V (92.7 uW). The power limit is stated at tt only.
 
+Strike during calibration
+-------------------------
+
+``make strike-calibration`` runs the channel deck at tt three times: as it is, and with a 40 uA
+strike of 100 ns moved into calibration, 13 and 20 rising edges after the release of RST_N (decks
+written by ``scripts/strike_decks.py``). The channel bench now reads both trim codes one cycle after
+CAL_DONE rises. One run, extracted core, reltol 1e-3 and xtrtol 1 (before the options of Converged
+decisions), 1,441 CPU seconds for the three decks:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Codes A and B
+     - CAL_ERR
+     - Calibration cycles
+   * - no strike during calibration
+     - 20 and 20
+     - 0
+     - 45.8
+   * - strike at edge 13, codes 30 and 31 in force
+     - 31 and 31
+     - 1
+     - 21.8
+   * - strike at edge 20, codes 23 and 24 in force
+     - 30 and 30
+     - 1
+     - 35.8
+
+- At edge 13 both latches trip above 31 - G through the confirm, so each ends at the bound 31
+  with CAL_ERR.
+- At edge 20 both confirm a trip at code 21, ten codes above the true trip code 11, and wait
+  there. Both read quiet twice at 30, stay quiet at 20 in the check (the third read is judged),
+  and end at 30 with CAL_ERR. A code with CAL_ERR is not a calibrated code, and the datasheet says
+  so.
+- Without the strike the codes step down from 31 one a cycle from edge 12, both latches trip at
+  code 11 from edge 32, wait there, read quiet at 20, trip at 10 and are quiet at 20 again, and
+  CAL_DONE rises 45.8 cycles after the release.
+
 CPU time per bench
 ------------------
 

@@ -260,8 +260,8 @@ it. Where no bench covers a finding yet, the table says so and the open item is 
      - security: silent loss of sensitivity
      - The calibrator's final check (DR-15). In the logic bench a 100 ns strike at cycles 27 and 28
        still passed a check that read c - 1 right after the stop, so the check reads c + G first.
-     - logic bench (``logic_bench``); the channel run with a strike during calibration is pending
-       (``strike_during_calibration``)
+     - logic bench (``logic_bench``); ``make strike-calibration`` (the channel at tt with a 40 uA
+       strike of 100 ns at two cycles of calibration, both flagged)
    * - DR-33
      - Fine steps forced over a window after each edge end before the latch has decided at
        ss_cold, and ngspice cuts the integration order at every breakpoint.
