@@ -155,6 +155,10 @@ The two rows with the largest step give the growth in time points of a ten-cycle
   within 0.05, 0.22 and 0.02 mV of the reference readings at tt, ss_cold and ff_hot (ss_cold
   against 54.60 and 54.66 mV, the reference's readings from two starts). Every transient bench
   and the channel deck now run with it, and the convergence bench reads it against the reference.
+- The convergence bench with these options (``signoff sim`` at the three corners, extracted core)
+  read 56.39, 54.57 and 53.74 mV against the reference's 56.20, 54.85 and 53.97 mV, differences of
+  0.20, 0.28 and 0.23 mV at tt, ss_cold and ff_hot. The reference's own decisions were mixed over
+  0.49 mV at ff_hot.
 
 Search read by read
 -------------------
