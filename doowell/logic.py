@@ -1,13 +1,12 @@
 """The self-checking calibration bench: rtl/calibrator.sv in the loop with the channel model, in Icarus."""
 import os
 import re
-import shutil
 import subprocess
 import tempfile
 from pathlib import Path
 
-from .bench import ROOT, report
-from .model import MODEL_SOURCES
+from .bench import report
+from .icarus import compile_model_bench
 
 LOGIC_BENCH = "model/logic_tb.sv"
 CASE = re.compile(r"^(\S+)\s+(pass|FAIL)\s\s(.*)$")
@@ -49,14 +48,8 @@ def summary(text):
 
 
 def run_bench(folder):
-    iverilog, vvp = shutil.which("iverilog"), shutil.which("vvp")
-    if not iverilog or not vvp:
-        raise LogicBenchError("iverilog and vvp must be installed")
     image = Path(folder) / "logic_tb.vvp"
-    sources = [str(ROOT / LOGIC_BENCH)] + [str(ROOT / source) for source in MODEL_SOURCES]
-    build = subprocess.run([iverilog, "-g2012", "-o", str(image)] + sources, capture_output=True, text=True)
-    if build.returncode != 0:
-        raise LogicBenchError("iverilog failed: " + build.stderr[-800:])
+    vvp = compile_model_bench(LOGIC_BENCH, image, LogicBenchError)
     result = subprocess.run([vvp, "-n", str(image)], capture_output=True, text=True, timeout=TIMEOUT)
     (Path(folder) / "logic_tb.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:

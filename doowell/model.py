@@ -1,7 +1,6 @@
 """The real-number model of the channel, its parameters from block runs, and its agreement with the
 transistors on the minimum detected current."""
 import math
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -9,11 +8,11 @@ import numpy as np
 
 from . import signals
 from .bench import (PERIOD, STEADY, ChannelBench, NoTripPoint, code_time, decision_edge, falling_edge,
-                    rising_edge, report, ROOT)
+                    rising_edge, report)
+from .icarus import compile_model_bench
 from .mdc import PhaseSweep
 from .ngspice import SimulationError
 
-MODEL_SOURCES = ("model/doowell.sv", "model/channel.sv", "rtl/calibrator.sv")
 MDC_BENCH = "model/mdc_tb.sv"
 TAP_OHM = 100.0  # the well model's tap, in series with R_s
 WIDTH = 10e-9
@@ -227,13 +226,9 @@ def run_model(folder, params, width=WIDTH, high_ua=200.0, phases=100, window=2 *
 
     A detection counts when ALARM rises within window of the pulse start.
     """
-    iverilog, vvp = shutil.which("iverilog"), shutil.which("vvp")
-    if not iverilog or not vvp:
-        raise SimulationError("iverilog and vvp must be installed")
     folder = Path(folder)
     image = folder / "model_mdc.vvp"
-    sources = [str(ROOT / bench)] + [str(ROOT / source) for source in MODEL_SOURCES]
-    subprocess.run([iverilog, "-g2012", "-o", str(image)] + sources, check=True, capture_output=True, text=True)
+    vvp = compile_model_bench(bench, image, SimulationError)
     result = subprocess.run([vvp, "-n", str(image), f"+params={params}", f"+width_ns={width * 1e9:.6g}",
                              f"+high_ua={high_ua:.6g}", f"+phases={phases}", f"+window_ns={window * 1e9:.6g}"],
                             capture_output=True, text=True, timeout=MODEL_TIMEOUT)

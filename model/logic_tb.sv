@@ -13,23 +13,7 @@ module logic_tb;
     localparam real STRIKE_DELAY = 5.0;         // ns after the rising edge of the strike's cycle
     localparam int NEVER = -1;
 
-    logic       CLK = 1'b0;
-    logic       RST_N = 1'b0;
-    logic       EN = 1'b1;
-    logic [4:0] TRIMA, TRIMB;
-    logic       CLR, CAL_DONE, CAL_ERR, TRIPA, TRIPB, ALARM;
-
-    doowell dut (.*);
-
-    initial begin
-        #(FIRST_EDGE);
-        forever begin
-            CLK = 1'b1;
-            #(PERIOD / 2.0);
-            CLK = 1'b0;
-            #(PERIOD / 2.0);
-        end
-    end
+    `include "harness.svh"
 
     int failures = 0;
     int cases = 0;

@@ -7,23 +7,7 @@ module mdc_tb;
     localparam real FIRST_EDGE = 2.0;      // first rising clock edge, as in the transistor benches
     localparam int CALIBRATION_LIMIT = 200;
 
-    logic       CLK = 1'b0;
-    logic       RST_N = 1'b0;
-    logic       EN = 1'b1;
-    logic [4:0] TRIMA, TRIMB;
-    logic       CLR, CAL_DONE, CAL_ERR, TRIPA, TRIPB, ALARM;
-
-    doowell dut (.*);
-
-    initial begin
-        #(FIRST_EDGE);
-        forever begin
-            CLK = 1'b1;
-            #(PERIOD / 2.0);
-            CLK = 1'b0;
-            #(PERIOD / 2.0);
-        end
-    end
+    `include "harness.svh"
 
     real alarm_time = -1.0;
     always @(posedge ALARM) alarm_time = $realtime;

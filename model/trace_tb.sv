@@ -8,25 +8,9 @@ module trace_tb;
     localparam int LIMIT_CYCLES = 80;
     localparam int AFTER_DONE = 4;
 
-    logic       CLK = 1'b0;
-    logic       RST_N = 1'b0;
-    logic       EN = 1'b1;
-    logic [4:0] TRIMA, TRIMB;
-    logic       CLR, CAL_DONE, CAL_ERR, TRIPA, TRIPB, ALARM;
-
-    doowell dut (.*);
+    `include "harness.svh"
 
     int cycles = 0;
-
-    initial begin
-        #(FIRST_EDGE);
-        forever begin
-            CLK = 1'b1;
-            #(PERIOD / 2.0);
-            CLK = 1'b0;
-            #(PERIOD / 2.0);
-        end
-    end
 
     always @(posedge CLK) cycles++;
 

@@ -1,7 +1,6 @@
 """One calibration read by read, from the real-number model with rtl/calibrator.sv in its loop (Icarus)."""
 import argparse
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -11,9 +10,10 @@ from matplotlib.figure import Figure
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from doowell.calibrator import Calibration
+from doowell.icarus import MODEL_SOURCES, compile_model_bench
 
 BENCH = "model/trace_tb.sv"
-SOURCES = (BENCH, "model/doowell.sv", "model/channel.sv", "rtl/calibrator.sv")
+SOURCES = (BENCH, *MODEL_SOURCES)
 PERIOD_NS = 25.0
 READ = re.compile(r"^read (?P<latch>[ab]) time=(?P<time>[\d.]+) code=(?P<code>\d+) trip=(?P<trip>[01]) "
                   r"counted=(?P<counted>[01]) clr=(?P<clr>[01]) done=(?P<done>[01]) err=(?P<err>[01])$")
@@ -26,16 +26,10 @@ class TraceError(RuntimeError):
 
 
 def run_trace(folder, offset_a_mv, offset_b_mv):
-    iverilog, vvp = shutil.which("iverilog"), shutil.which("vvp")
-    if not iverilog or not vvp:
-        raise TraceError("iverilog and vvp must be installed")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     image = folder / "trace_tb.vvp"
-    build = subprocess.run([iverilog, "-g2012", "-o", str(image)] + [str(ROOT / source) for source in SOURCES],
-                           capture_output=True, text=True)
-    if build.returncode != 0:
-        raise TraceError("iverilog failed: " + build.stderr[-800:])
+    vvp = compile_model_bench(BENCH, image, TraceError)
     result = subprocess.run([vvp, "-n", str(image), f"+offset_a_mv={offset_a_mv}", f"+offset_b_mv={offset_b_mv}"],
                             capture_output=True, text=True, timeout=120)
     (folder / "trace.log").write_text(result.stdout + result.stderr)

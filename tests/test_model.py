@@ -1,12 +1,12 @@
 import math
-import shutil
 import subprocess
 
 import numpy as np
 import pytest
 
+from doowell.icarus import compile_model_bench
 from doowell import model
-from doowell.bench import PERIOD, ROOT, falling_edge, rising_edge
+from doowell.bench import PERIOD, falling_edge, rising_edge
 from doowell.signals import MeasurementError
 
 R = 10e3
@@ -169,11 +169,8 @@ def test_error_refuses_a_missing_figure():
 # THE MODEL IN ICARUS
 @pytest.fixture(scope="module")
 def model_image(tmp_path_factory):
-    iverilog = shutil.which("iverilog")
-    assert iverilog and shutil.which("vvp"), "iverilog and vvp must be installed"
     image = tmp_path_factory.mktemp("model") / "mdc.vvp"
-    sources = [str(ROOT / model.MDC_BENCH)] + [str(ROOT / source) for source in model.MODEL_SOURCES]
-    subprocess.run([iverilog, "-g2012", "-o", str(image)] + sources, check=True, capture_output=True)
+    compile_model_bench(model.MDC_BENCH, image)
     return image
 
 
