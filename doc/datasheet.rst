@@ -133,9 +133,10 @@ for the synchroniser, eight for the settle count and one for the register), with
 calibration. If EN falls before CAL_DONE has risen, calibration starts again from code 31 when EN
 returns.
 
-A high CAL_ERR means that the threshold is not trustworthy. A latch that never tripped keeps code 9
-and a latch that tripped above code 22 keeps code 31, and the integrator should treat either as a
-failed channel.
+A high CAL_ERR means that the threshold is not trustworthy. A latch that never tripped keeps code 9,
+a latch that tripped above code 22 keeps code 31, and a latch that failed its final check keeps its
+c + G, so the codes under CAL_ERR are not calibrated codes. The integrator should treat the channel
+as failed, or run the calibration again with EN.
 
 Calibration sequence
 --------------------
@@ -165,7 +166,9 @@ through these steps on its own reads:
 A latch that reaches code 0 without a confirmed trip, or confirms a trip above code 31 - G, skips the
 check and ends in error at code G or 31. A short strike during the search is rejected by the confirm.
 A strike long enough to pass the confirm leaves a trip code that fails the final check, so no single
-strike raises the threshold by more than one code without CAL_ERR.
+strike raises the threshold by more than one code without CAL_ERR. In the channel at tt a 40 uA
+strike of 100 ns during calibration set CAL_ERR at both cycles tried (design notes, strike during
+calibration).
 
 .. list-table:: Calibrator parameters
    :header-rows: 1
