@@ -1117,9 +1117,13 @@ Crossings
 ---------
 
 ``make crossings`` runs the channel and strongarm benches once at five corners past the sign-off
-set (schematic, ``signoff sim`` with ``benches/crossings.toml``). The figures below are from runs of
-the current design, with the long-channel bit buffers and the trim staircase that ends once both
-latches trip, two or three corners at a time.
+set (``signoff sim`` with ``benches/crossings.toml``). The latest run used the extracted core and
+the calibrator with its final check, 4,887 CPU seconds for the ten runs. The channel decks and the
+strongarm bench at ff 1.62 V, ss 1.98 V and sf ran under reltol 1e-3 and trtol 1, and the strongarm
+bench at fs and at ss 1.62 V with R and C low under reltol 5e-4 and trtol 1.5 (the options changed
+during the run). The channel decks of that run wrote no trim codes, so their post-processing
+stopped (``make crossings`` exited 2), and the figures below were read from the same waveforms
+without the codes.
 
 .. list-table::
    :header-rows: 1
@@ -1130,49 +1134,91 @@ latches trip, two or three corners at a time.
      - trim step, mV
      - guard slope, mV a code
      - neighbour move, mV
+     - hysteresis, mV
    * - ff, 1.62 V, 105 C, R and C low
      - 1
+     - 65.8
+     - 5.64
+     - 3.06
+     - 1.32
+     - 0.26
+   * - ss, 1.98 V, -40 C, R and C high
+     - 1
+     - 93.3
+     - 7.17
+     - 4.86
+     - 1.27
+     - 0.09
+   * - sf, 1.8 V, 27 C
+     - 1
+     - 79.8
+     - 7.30
+     - 3.84
+     - 0.82
+     - 0.01
+   * - fs, 1.8 V, 27 C
+     - 1
+     - 77.2
+     - 5.14
+     - 3.00
+     - 1.69
+     - 0.16
+   * - ss, 1.62 V, -40 C, R and C low
+     - 1
+     - 64.9
+     - 6.19
+     - 3.78
+     - 0.05
+     - 0.12
+
+The channel calibrates in 45.8 cycles, stays quiet and catches the strike at every crossing. Both
+latches tripped at code 11 in the strongarm bench at every crossing. These results miss:
+
+- At sf the trim step is 7.30 mV against 7.06, so the guard of 9 codes gives about 66 mV
+  (``crossings_sf``). The neighbour move of 0.82 mV now meets its 2 mV.
+- At ss with 1.98 V the step is 7.17 mV against 7.06.
+- The guard slope misses at every crossing (``guard_slope``).
+- Power passes 80 uW at ss with 1.98 V (93.3 uW). The power limit is stated at tt only.
+
+At fs the step is 5.14 mV on the extracted core, against 3.66 mV on the schematic core of the
+earlier design, which ran with the long-channel bit buffers, the first trim staircase and trtol 7:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner (earlier design, schematic core)
+     - power, uW
+     - trim step, mV
+     - guard slope, mV a code
+     - neighbour move, mV
+   * - ff, 1.62 V, 105 C, R and C low
      - 64.4
      - 5.02
      - 2.60
      - 1.13
    * - ss, 1.98 V, -40 C, R and C high
-     - 1
      - 92.7
      - 5.29
      - 2.53
      - 0.13
    * - sf, 1.8 V, 27 C
-     - 1
      - 78.0
      - 7.10
      - 3.68
      - 2.13
    * - fs, 1.8 V, 27 C
-     - 1
      - 76.9
      - 3.66
      - 1.80
      - 1.13
    * - ss, 1.62 V, -40 C, R and C low
-     - 1
      - 64.4
      - 5.02
      - 1.93
      - 0.38
 
-The channel calibrates, stays quiet and catches the strike at every crossing, in 37.8 cycles (38.8
-at ss with 1.98 V). These results miss:
-
-- At fs the trim step is 3.66 mV against 4.71, so the guard of 9 codes gives about 31 mV and the
-  threshold falls below 40 mV (``crossings_fs``).
-- At sf the step is 7.10 mV against 7.06, so the guard gives about 60.4 mV, and the neighbour move
-  is 2.13 mV against 2 (``crossings_sf``).
-- The step thus moves by a factor of two between the two skewed corners, with the same supply and
-  temperature. Its cause is not analysed yet.
-- The guard slope misses at every corner but fs and ss with R and C low, as at the sign-off
-  corners (``guard_slope``).
-- Power passes 80 uW at ss with 1.98 V (92.7 uW). The power limit is stated at tt only.
+The threshold over mismatch at the crossings is not read yet, so ``crossings_fs`` stays open for
+it.
 
 Strike during calibration
 -------------------------
