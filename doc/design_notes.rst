@@ -1174,7 +1174,7 @@ without the codes.
 The channel calibrates in 45.8 cycles, stays quiet and catches the strike at every crossing. Both
 latches tripped at code 11 in the strongarm bench at every crossing. These results miss:
 
-- At sf the trim step is 7.30 mV against 7.06, so the guard of 9 codes gives about 66 mV
+- At sf the trim step is 7.30 mV against 7.06, so the threshold of about 8.5 steps comes to about 62 mV
   (``crossings_sf``). The neighbour move of 0.82 mV now meets its 2 mV.
 - At ss with 1.98 V the step is 7.17 mV against 7.06.
 - The guard slope misses at every crossing (``guard_slope``).
