@@ -105,6 +105,8 @@ On a fresh machine with the tools below, from the project's root:
 | Detection map of the model at each corner, outside CI (1,275 CPU seconds on 2 cores with its model runs) | `make detection-map` |
 | Datasheet table and open items from a signoff run folder (`RUN`, default `build/signoff/doowell`; `COMMIT` when the folder is outside its checkout) | `make datasheet` |
 | Datasheet plots from the same run, the detection sweep and a calibration of the model (seconds) | `make plots` |
+| Channel and strongarm benches at five corners past the sign-off set, outside CI (about 4,900 CPU seconds) | `make crossings` |
+| Channel at tt with a strike during calibration at two cycles, beside the plain deck, outside CI (about 1,450 CPU seconds) | `make strike-calibration` |
 
 `.ci/run` builds everything from source, runs `make test`, runs `signoff run` on each configuration in
 `signoff/`, and prints `signoff/pending`, the list of rows and parts that are not met or not built yet.
