@@ -897,6 +897,16 @@ gives a threshold of 40 to 60 mV. The row ``guard_slope`` stays in ``signoff/pen
 three recorded attempts. A smaller untrimmed sigma is the next lever, since the threshold's spread
 from the slope scales with the spread of the trip code.
 
+A fourth attempt scaled each bit line's pull-up to its fan-out (the long-channel PMOS of 4/0.35 um
+for bit 0, then 8, 16, 32 and 64 um for bits 1 to 4, for BIT and BITB alike), so that the sixteen
+switch gates of bit 4 sag no more than the single gate of bit 0 when the legs fall. In a probe with
+the extracted core and the options of Converged decisions, the strongarm bench gave guard slopes of
+3.92, 3.89 and 3.83 mV a code at tt, ss_cold and ff_hot against 3.58 mV at tt without it, trim
+steps of 6.26, 6.20 and 5.81 mV, neighbour moves of 0.78, 0.26 and 1.86 mV, and a hysteresis of
+0.77 mV at ff_hot. The slope did not fall, so the buffers stay as they are. The bend of the step
+at the high codes (8.96 mV from code 23 to 24 at tt, against 6.45 mV at the balance) sets the slope,
+and the pair's redesign with one unit size is the next attempt.
+
 Guard's unit mismatch
 ---------------------
 
