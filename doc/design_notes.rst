@@ -904,7 +904,7 @@ the extracted core and the options of Converged decisions, the strongarm bench g
 3.92, 3.89 and 3.83 mV a code at tt, ss_cold and ff_hot against 3.58 mV at tt without it, trim
 steps of 6.26, 6.20 and 5.81 mV, neighbour moves of 0.78, 0.26 and 1.86 mV, and a hysteresis of
 0.77 mV at ff_hot. The slope did not fall, so the buffers stay as they are. The bend of the step
-at the high codes (8.96 mV from code 23 to 24 at tt, against 6.45 mV at the balance) sets the slope,
+at the high codes (8.96 mV from code 22 to 23 at tt, against 6.46 mV at the balance) sets the slope,
 and the pair's redesign with one unit size is the next attempt.
 
 Guard's unit mismatch
