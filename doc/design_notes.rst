@@ -712,6 +712,17 @@ trip at all three corners, which is a memory against the last decision rather th
 path is the dynamic charge of the bottom NMOS's drain, which in one state is tied to the output
 node through the conducting top device and in the other floats. We have not traced it further.
 
+With reltol 5e-4 and trtol 1.5 the strongarm bench read 0.21, 0.07 and 0.52 mV at tt, ss_cold and
+ff_hot (``signoff sim`` before the CI run below), again higher after forced trips, so the row misses
+at ff_hot and stands in ``signoff/pending``. Each output of the core also drives the gate of its
+NAND's PMOS (OUTW that of ``XMPB_SET``), whose drain sits at TRIPQ, high in one state and low in the
+other. As OUTW falls past the PMOS threshold, the channel that forms under that gate draws a charge
+that depends on the held state. An inverter between each output and the set-reset latch would give
+the core a load that no longer depends on the last decision, since both outputs start every
+decision high. We estimate about 0.8 uW a latch for the two inverters of each output, which the
+0.3 to 1.3 uW of power margin at tt cannot carry without a saving elsewhere (DR-36), so it is not
+made yet.
+
 Schematic core against extracted core
 -------------------------------------
 
