@@ -720,7 +720,7 @@ other. As OUTW falls past the PMOS threshold, the channel that forms under that 
 that depends on the held state. An inverter between each output and the set-reset latch would give
 the core a load that no longer depends on the last decision, since both outputs start every
 decision high. We estimate about 0.8 uW a latch for the two inverters of each output, which the
-0.3 to 1.3 uW of power margin at tt cannot carry without a saving elsewhere (DR-36), so it is not
+1.3 uW of power margin at tt cannot carry without a saving elsewhere (DR-36), so it is not
 made yet.
 
 Schematic core against extracted core
