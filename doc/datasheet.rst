@@ -217,7 +217,7 @@ Results
 -------
 
 The table below comes from the ``signoff run`` of ``signoff/doowell.toml`` in the clean-clone CI
-of commit 3a34851, at tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high resistors and capacitors) and
+of commit d6f5375, at tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high resistors and capacitors) and
 ff_hot (1.98 V, 105 C, low resistors and capacitors). Every bench that holds a strongarm simulates
 the drawn core from its extracted netlist (capacitance only), and the other leaves from their
 schematics with estimated wire loads. ``signoff`` labels these rows "on the schematic" for that
@@ -228,11 +228,9 @@ calibrator's algorithm read by read.
 
 .. include:: results.rst
 
-Note that the analog circuit, its layout and the limits are unchanged since commit 3a34851, but the
-calibrator has since gained its synchroniser, the final check and the wait at the trip code. The
-channel has not been through a clean-clone CI with them. In the design notes the channel at tt with
-the wait and the check, before the first two quiet reads were added, calibrated in 43.8 cycles with
-no idle or wake alarm, and those two reads add two cycles.
+The model, logic, reset and flow rows come from the same run. The model rows compare the
+real-number model with the transistors (extracted core) at each corner, the logic bench runs the
+calibrator's RTL with the model, and the flow rows time the calibrator's routed netlist.
 
 Trim brings latch A's threshold sigma down by a factor of about two against the untrimmed latch at
 code 20. Latch B's spread stays larger than latch A's and misses the specification's 6 mV, and the
@@ -248,7 +246,7 @@ guard sum's slope with the trip code misses its 2 mV a code. Both rows are open 
 
    Minimum detected current over pulse width, worst over the pulse's phase against the clock. The
    lines and the best-phase bands come from the real-number model with its parameters from block
-   runs at each corner (``make detection-map`` at commit cf45b4b, model). The circles are the
+   runs at each corner of the CI run of d6f5375 (``make detection-map``, model). The circles are the
    transistor figures of the same CI run as the table (extracted core), the mdc bench at 10 ns and
    the picosecond bench at 100 ps. Drawn by ``scripts/plot_detection.py``. A detection in the model
    counts when ALARM rises within the pulse and two cycles after it.
@@ -263,16 +261,15 @@ Power and leakage
 The channel's power is the table's row at tt, with both latches running at 40 MHz after
 calibration. Leakage is read at ff_hot with CLK low, EN low, CLR high, the bias current off and the
 well idle, and covers the channel only. The calibrator is synthesised logic beside the channel, and
-its leakage at the fast corner (ff_100C_1v95) is 4,290 nW, about 2.2 uA at 1.95 V, from the
+its leakage at the fast corner (ff_100C_1v95) is 4,410 nW, about 2.3 uA at 1.95 V, from the
 OpenROAD flow's ``report_power`` on the routed netlist with the kit's Liberty figures (flow bench
-at commit 9e7cd98). That is about ten times the channel's whole leakage limit. The calibrator
+in the clean-clone CI of d6f5375). That is about eleven times the channel's whole leakage limit. The calibrator
 holds the codes, so it must stay powered while the channel watches the well.
 
 Figures from other runs
 -----------------------
 
-These figures come from single runs outside the clean-clone CI and are copied from the design
-notes.
+The strongarm core's own sign-off runs in the same clean-clone CI as the results above.
 
 .. list-table::
    :header-rows: 1
@@ -281,41 +278,22 @@ notes.
      - Value
      - Limit
      - Run
-   * - model against transistors, minimum detected current, tt, ss_cold, ff_hot
-     - 2.8, 5.0, 2.8%
-     - at most 15%
-     - model bench, ``make detection-map`` at commit cf45b4b (model, extracted core)
-   * - failures of the logic bench around the model
-     - 0 of 340 cases
-     - 0
-     - ``signoff sim`` at tt with the calibrator of commit 3d0c26a (model and RTL)
-   * - unknown outputs after reset in Icarus
-     - 0 of 561 samples
-     - 0
-     - reset bench (RTL), design notes, Calibrator: final check, synchroniser and flow
-   * - worst setup slack, slow corner, and hold slack, fast corner
-     - 0.346 ns, 0.124 ns
-     - at least 0
-     - flow bench, ``signoff sim`` on commit 9e7cd98 (routed netlist)
-   * - router violations and antenna nets
-     - 0
-     - 0
-     - same flow run
    * - strongarm core regeneration, PHI to a 0.9 V output split, tt, ss_cold, ff_hot
      - 1.14, 2.04, 0.80 ns
      - at most 3.5 ns
-     - ``signoff run`` of ``signoff/strongarm_core.toml`` in the clean-clone CI of 3a34851
+     - ``signoff run`` of ``signoff/strongarm_core.toml`` in the clean-clone CI of d6f5375
        (extracted core)
-
-The flow and reset figures are for the calibrator of commit 9e7cd98, before the wait at the trip
-code and the quiet reads before c - 1.
+   * - calibration with a 40 uA, 100 ns strike during calibration, at two cycles, tt
+     - CAL_ERR both times
+     - CAL_ERR, or codes within one of the undisturbed ones
+     - ``make strike-calibration`` (extracted core, design notes)
 
 Layout
 ------
 
 The strongarm core, with its skewed pair and its trim array in common centroid and dummies at the
 array's edges, is drawn by one Magic script (``layout/strongarm_core.tcl``) and covers 1,088 um2
-by its own sign-off's area figure. Its own sign-off in the clean-clone CI of 3a34851 passed DRC, LVS and extraction. The
+by its own sign-off's area figure. Its own sign-off in the clean-clone CI of d6f5375 passed DRC, LVS and extraction. The
 rest of the channel is not drawn.
 
 .. figure:: strongarm_core_layout.png
