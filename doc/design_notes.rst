@@ -1283,6 +1283,12 @@ decisions), 1,441 CPU seconds for the three decks:
 CPU time per bench
 ------------------
 
+The clean-clone ``.ci/run`` of commit d6f5375, with the extracted core, reltol 5e-4 and trtol 1.5,
+the calibrator's final check, and the model, logic, reset and flow benches, used 22,263 CPU seconds
+(user and system) in 66 minutes on 8 cores, with an empty HOME, and exited 0. Its ``signoff run``
+of the channel's configuration took 2,696 s of wall time for its rows and 1,207 s for its three
+faults (the channel at tt, the model bench and the logic bench on patched copies).
+
 The clean-clone ``.ci/run`` of commit 3a34851, with the extracted core, trtol 1 and the read-by-read
 benches, used 20,217 CPU seconds (user and system, from ``/usr/bin/time`` around ``.ci/run``) in
 58 minutes on 8 cores, against the plan's 12,000. Nothing else ran on the machine. The previous
