@@ -224,9 +224,12 @@ it. Where no bench covers a finding yet, the table says so and the open item is 
        the output that won last was the lighter one and the drawn core kept at least 2.5 mV of
        hysteresis under converged numerics.
      - breaks threshold rows on the extracted core
-     - OUTW and OUTR drive the bottom NMOS of their stacks, with TRIPB and TRIPQ on top, so each
-       output's load is the same in either state.
-     - ``trip_hysteresis`` (strongarm bench, forced trip and forced quiet history, every corner)
+     - OUTW and OUTR drive the bottom NMOS of their stacks, with TRIPB and TRIPQ on top. The
+       NANDs' PMOS gates still load the outputs by the held state, and 0.52 mV is left at ff_hot
+       against 0.5. An inverter between each output and the latch is the next step, once a power
+       saving pays for it.
+     - ``trip_hysteresis`` (strongarm bench, forced trip and forced quiet history, every corner),
+       pending at ff_hot
    * - DR-28
      - The trim step moves from 3.73 mV at fs to 7.01 mV at sf, through the followers' corner
        shift, the width-scaled shift of the pair's main devices and the drain-leg switches that
