@@ -9,6 +9,7 @@ import sys
 from pathlib import Path
 
 from . import reset
+from .tools import tool
 
 ROOT = Path(__file__).resolve().parent.parent
 FLOW_DIR = ROOT / "rtl" / "flow"
@@ -24,13 +25,6 @@ GATE_OPTIONS = ("-DFUNCTIONAL", "-DUNIT_DELAY=#0.1")
 
 class FlowError(RuntimeError):
     pass
-
-
-def tool(name):
-    path = shutil.which(name)
-    if path is None:
-        raise FlowError(f"{name} is not on PATH")
-    return path
 
 
 def environment():
@@ -52,7 +46,7 @@ def run_flow(env, work=WORK):
     for name in STAGE_DIRS:
         shutil.rmtree(work / name, ignore_errors=True)
     work.mkdir(parents=True, exist_ok=True)
-    command = [tool("make"), "-f", str(Path(env["FLOW_HOME"]) / "Makefile"),
+    command = [tool("make", FlowError), "-f", str(Path(env["FLOW_HOME"]) / "Makefile"),
                f"DESIGN_CONFIG={FLOW_DIR / 'config.mk'}", f"FLOW_DIR={FLOW_DIR}", f"WORK_HOME={work}",
                f"NUM_CORES={CORES}", "finish"]
     with open(work / "make.log", "w") as log:
@@ -69,8 +63,8 @@ def corner_timing(env, corner, results, work=WORK):
                   "PLATFORM_DIR": str(Path(env["FLOW_HOME"]) / "platforms" / "sky130hd")}
     log_path = work / f"timing_{corner}.log"
     with open(log_path, "w") as log:
-        done = subprocess.run([tool("openroad"), "-no_init", "-exit", str(FLOW_DIR / "timing.tcl")], cwd=work,
-                              env=corner_env, stdout=log, stderr=subprocess.STDOUT, timeout=600)
+        done = subprocess.run([tool("openroad", FlowError), "-no_init", "-exit", str(FLOW_DIR / "timing.tcl")],
+                              cwd=work, env=corner_env, stdout=log, stderr=subprocess.STDOUT, timeout=600)
     return parse_timing(log_path.read_text(), done.returncode, corner)
 
 
@@ -130,12 +124,12 @@ def gate_level(env, results, work=WORK):
     figures, _ = reset.run(work / "gate_reset", [reset.SOURCES[0]] + netlist, GATE_OPTIONS)
     image = work / "gate_calibrator" / "calibrator_tb.vvp"
     image.parent.mkdir(parents=True, exist_ok=True)
-    compiled = subprocess.run([tool("iverilog"), "-g2012", *GATE_OPTIONS, "-o", str(image),
+    compiled = subprocess.run([tool("iverilog", FlowError), "-g2012", *GATE_OPTIONS, "-o", str(image),
                                str(ROOT / "tests" / "cases" / "calibrator_tb.sv")] + [str(path) for path in netlist],
                               capture_output=True, text=True)
     if compiled.returncode != 0:
         raise FlowError(f"the routed netlist did not compile in Icarus:\n{compiled.stderr[-2000:]}")
-    ran = subprocess.run([tool("vvp"), "-n", str(image)], capture_output=True, text=True, timeout=600)
+    ran = subprocess.run([tool("vvp", FlowError), "-n", str(image)], capture_output=True, text=True, timeout=600)
     (image.parent / "calibrator_tb.log").write_text(ran.stdout + ran.stderr)
     failures = re.findall(r"^failures = (\d+)$", ran.stdout, re.MULTILINE)
     if ran.returncode != 0 or len(failures) != 1:
@@ -146,7 +140,7 @@ def gate_level(env, results, work=WORK):
 def run(work=WORK):
     env = environment()
     for name in ("yosys", "openroad"):
-        tool(name)
+        tool(name, FlowError)
     run_flow(env, work)
     paths = folders(work)
     final = paths["results"] / "6_final.odb"

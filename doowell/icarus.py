@@ -1,7 +1,8 @@
 """Testbenches of the channel model in Icarus."""
-import shutil
 import subprocess
 from pathlib import Path
+
+from .tools import tool
 
 ROOT = Path(__file__).resolve().parent.parent
 MODEL_SOURCES = ("model/doowell.sv", "model/channel.sv", "rtl/calibrator.sv")
@@ -13,9 +14,7 @@ class IcarusError(RuntimeError):
 
 def compile_model_bench(bench, image, error=IcarusError):
     """Compiles a testbench of model/ with the channel model and the calibrator; returns the path of vvp."""
-    iverilog, vvp = shutil.which("iverilog"), shutil.which("vvp")
-    if not iverilog or not vvp:
-        raise error("iverilog and vvp must be installed")
+    iverilog, vvp = tool("iverilog", error), tool("vvp", error)
     sources = [str(ROOT / path) for path in (bench, *MODEL_SOURCES)]
     build = subprocess.run([iverilog, "-g2012", "-I", str(ROOT / "model"), "-o", str(image)] + sources,
                            capture_output=True, text=True)

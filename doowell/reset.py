@@ -1,10 +1,11 @@
 """Reset test of the calibrator in Icarus: unknown outputs once RST_N has been asserted."""
 import os
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
+
+from .tools import tool
 
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = [ROOT / "tests" / "cases" / "reset_tb.sv", ROOT / "rtl" / "calibrator.sv"]
@@ -16,25 +17,18 @@ class ResetTestError(RuntimeError):
     pass
 
 
-def tool(name):
-    path = shutil.which(name)
-    if path is None:
-        raise ResetTestError(f"{name} is not on PATH")
-    return path
-
-
 def run(directory, sources=SOURCES, options=()):
     """The bench's figures, and the lines of unknown samples, from one compile and run in directory.
 
     sources may put a netlist and its cell models in place of the RTL; options go to iverilog."""
     directory.mkdir(parents=True, exist_ok=True)
     image = directory / "reset_tb.vvp"
-    compiled = subprocess.run([tool("iverilog"), "-g2012", *options, "-o", str(image)]
+    compiled = subprocess.run([tool("iverilog", ResetTestError), "-g2012", *options, "-o", str(image)]
                               + [str(source) for source in sources],
                               capture_output=True, text=True)
     if compiled.returncode != 0 or not image.exists():
         raise ResetTestError(f"iverilog failed ({compiled.returncode}):\n{compiled.stdout}{compiled.stderr}")
-    ran = subprocess.run([tool("vvp"), "-n", str(image)], capture_output=True, text=True, timeout=300)
+    ran = subprocess.run([tool("vvp", ResetTestError), "-n", str(image)], capture_output=True, text=True, timeout=300)
     (directory / "reset_tb.log").write_text(ran.stdout + ran.stderr)
     if ran.returncode != 0:
         raise ResetTestError(f"vvp failed ({ran.returncode}):\n{ran.stdout}{ran.stderr}")
