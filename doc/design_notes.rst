@@ -179,7 +179,11 @@ A latch whose search has stopped waits at its trip code until the other latch st
 the final check moves it (three reads at c - 1, then c + G). It used to jump to c + G at once,
 which kicked the other latch's next decision by up to 4.75 mV while that latch still searched
 (second table below). The benches' search applies both final codes once both latches have stopped and
-does not simulate the check. On samples 1 to 8 at tt the change left every trip code and final
+does not simulate the check. Setting the final codes there first stopped the strongarm bench,
+because its next code change asked for the same code time as the one just written and the bench
+refuses a change before the last one. A latch's next code time is now taken after its last written
+change as well as after the time reached (test: a strongarm crossing right after the search). On
+samples 1 to 8 at tt the change left every trip code and final
 code as it was in the CI run of 3a34851 (threshold bench, extracted core), so none of those
 samples had met the kick at a deciding read.
 
