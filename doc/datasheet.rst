@@ -232,6 +232,12 @@ The model, logic, reset and flow rows come from the same run. The model rows com
 real-number model with the transistors (extracted core) at each corner, the logic bench runs the
 calibrator's RTL with the model, and the flow rows time the calibrator's routed netlist.
 
+The model agreement row (5.0, 8.1 and 1.6% at tt, ss_cold and ff_hot) compares the transistors at
+the model's own worst phase, the only phase at which the model bench bisects them. The
+specification's minimum detected current is the worst over the pulse's phase, the mdc row of the
+same run (25.75, 25.13 and 25.50 uA). Against it the model's 22.97, 22.30 and 22.21 uA read 10.8,
+11.3 and 12.9% low: the model is optimistic, and within the specification's 15%.
+
 Trim brings latch A's threshold sigma down by a factor of about two against the untrimmed latch at
 code 20. Latch B's spread stays larger than latch A's and misses the specification's 6 mV, and the
 guard sum's slope with the trip code misses its 2 mV a code. Both rows are open (below).
@@ -258,13 +264,16 @@ picosecond bench, since its follower lag is fitted on a 10 ns strike.
 Power and leakage
 -----------------
 
-The channel's power is the table's row at tt, with both latches running at 40 MHz after
-calibration. Leakage is read at ff_hot with CLK low, EN low, CLR high, the bias current off and the
-well idle, and covers the channel only. The calibrator is synthesised logic beside the channel, and
-its leakage at the fast corner (ff_100C_1v95) is 4,410 nW, about 2.3 uA at 1.95 V, from the
-OpenROAD flow's ``report_power`` on the routed netlist with the kit's Liberty figures (flow bench
-in the clean-clone CI of d6f5375). That is about eleven times the channel's whole leakage limit. The calibrator
-holds the codes, so it must stay powered while the channel watches the well.
+The channel's power is the table's row at tt, with both latches running at 40 MHz after calibration.
+The power is what the channel's VDD pin draws, including the 2 uA sunk at IBIAS. It leaves out the
+reference that sets IBIAS, the drivers of the logic inputs and the calibrator, which the channel
+bench supplies from a separate source. Leakage is read at ff_hot with CLK low, EN low, CLR high, the
+bias current off and the well idle, and covers the channel only. The calibrator is synthesised logic
+beside the channel, and its leakage at the fast corner (ff_100C_1v95) is 4,410 nW, about 2.3 uA at
+1.95 V, from the OpenROAD flow's ``report_power`` on the routed netlist with the kit's Liberty
+figures (flow bench in the clean-clone CI of d6f5375). That is about eleven times the channel's
+whole leakage limit. The calibrator holds the codes, so it must stay powered while the channel
+watches the well.
 
 Figures from other runs
 -----------------------

@@ -371,3 +371,9 @@ it. Where no bench covers a finding yet, the table says so and the open item is 
        step happens while the other latch searches. The single-code steps of the search remain,
        and the calibrator and every bench read them alike.
      - ``tests/test_search.py`` (codes read by read against the RTL); threshold bench
+   * - R4-2
+     - Documents left out what the power row covers, and gave the model's agreement at its own
+       worst phase only.
+     - misleads an integrator
+     - Both stated; at the transistors' worst phase the model reads 10.8 to 12.9% low.
+     - none (documents)
