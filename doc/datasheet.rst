@@ -236,7 +236,8 @@ The model agreement row (5.0, 8.1 and 1.6% at tt, ss_cold and ff_hot) compares t
 the model's own worst phase, the only phase at which the model bench bisects them. The
 specification's minimum detected current is the worst over the pulse's phase, the mdc row of the
 same run (25.75, 25.13 and 25.50 uA). Against it the model's 22.97, 22.30 and 22.21 uA read 10.8,
-11.3 and 12.9% low: the model is optimistic, and within the specification's 15%.
+11.2 and 12.9% low (from the run's unrounded figures): the model is optimistic, and within the
+specification's 15%.
 
 Trim brings latch A's threshold sigma down by a factor of about two against the untrimmed latch at
 code 20. Latch B's spread stays larger than latch A's and misses the specification's 6 mV, and the
