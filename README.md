@@ -93,10 +93,10 @@ At the model's own worst phase it is within 5.0, 8.1 and 1.6% of the transistors
 extracted core) at tt, ss_cold and ff_hot, against 15% (model bench in the CI run above). Against
 the transistors' minimum detected current, the worst over the pulse's phase (mdc bench of the same
 run), it reads 10.8, 11.2 and 12.9% low (from the run's unrounded figures): the model is optimistic.
-The plot below gives the model's minimum detected current over pulse width, swept by `make
-detection-map` with the model parameters of that run, with the transistor figures of the same run at
-10 ns and 100 ps. The logic bench runs the calibrator with the model and has no failure in 340
-cases.
+The plot below gives the model's minimum detected current over pulse width, swept by
+`make detection-map` with the model parameters of that run, with the transistor figures of the same
+run at 10 ns and 100 ps. The logic bench runs the calibrator with the model and has no failure in
+340 cases.
 
 ![Minimum detected current over pulse width, model and transistors](doc/detection_map.png)
 
