@@ -1293,6 +1293,20 @@ the calibrator's final check, and the model, logic, reset and flow benches, used
 of the channel's configuration took 2,696 s of wall time for its rows and 1,207 s for its three
 faults (the channel at tt, the model bench and the logic bench on patched copies).
 
+The clean-clone ``.ci/run`` of commit ae0278a (documents changed since d6f5375, and one shared
+lookup of programs on PATH in the flow, reset and model benches), with an empty HOME, ran on an
+8-core machine slower per CPU second than that of d6f5375, with nothing else running. It used 51,265
+CPU seconds (user and system, from ``/usr/bin/time``) in 145 minutes and exited 1. The channel deck
+passed its bench's 20-minute time-out at all three corners, so the six rows it reads gave no value
+and the fault that needs it caught nothing. Every row of the channel's configuration that finished
+gave d6f5375's figures as the README's table prints them, and ``signoff/strongarm_core.toml`` ended
+SIGNOFF PASS. Processes seen with ``ps``, not a per-bench table: the channel deck of the fault copy
+at tt passed about 1,200 CPU seconds without finishing (554 in the table below), the model bench
+took about 750 to 910 (274), and the strongarm bench about 1,500 a corner (709). The rows of the
+channel's configuration took 6,387 s of wall time (2,696 in d6f5375) and its faults 2,225 s. On such
+a machine the run misses CI's 120 minutes whatever the time-out, so the remedy is the CPU budget
+(``cpu_budget``), not a longer time-out.
+
 The clean-clone ``.ci/run`` of commit 3a34851, with the extracted core, trtol 1 and the read-by-read
 benches, used 20,217 CPU seconds (user and system, from ``/usr/bin/time`` around ``.ci/run``) in
 58 minutes on 8 cores, against the plan's 12,000. Nothing else ran on the machine. The previous
