@@ -1305,7 +1305,12 @@ at tt passed about 1,200 CPU seconds without finishing (554 in the table below),
 took about 750 to 910 (274), and the strongarm bench about 1,500 a corner (709). The rows of the
 channel's configuration took 6,387 s of wall time (2,696 in d6f5375) and its faults 2,225 s. On such
 a machine the run misses CI's 120 minutes whatever the time-out, so the remedy is the CPU budget
-(``cpu_budget``), not a longer time-out.
+(``cpu_budget``). The channel bench's time-out is now 40 minutes, so that the deck's rows give their
+figures on such a machine: ``signoff sim`` of the channel at tt, ss_cold and ff_hot side by side on
+that machine took 22 minutes of wall time and 3,795 CPU seconds for the three decks, about 1,260 a
+deck, with the figures of d6f5375 (78.7 uW at tt, 45.8 calibration cycles, no idle or wake alarms).
+Ten steady cycles of the threshold bench's deck at tt from cycle 4 cost 64.7 CPU seconds there,
+6.5 a cycle, with 344 time points a cycle.
 
 The clean-clone ``.ci/run`` of commit 3a34851, with the extracted core, trtol 1 and the read-by-read
 benches, used 20,217 CPU seconds (user and system, from ``/usr/bin/time`` around ``.ci/run``) in

@@ -120,8 +120,9 @@ The clean-clone run of commit d6f5375 with an empty HOME took 66 minutes on 8 co
 seconds (user and system), over the plan's budget of 12,000 (pending `cpu_budget`), and exited 0.
 Its `signoff run` of `signoff/doowell.toml` ended SIGNOFF OPEN: the three rows that missed
 (`threshold_sigma_b`, `guard_slope` and `trip_hysteresis`) are on the list, and its three planted
-faults were caught. `signoff/strongarm_core.toml` ended SIGNOFF PASS. Only a last line of SIGNOFF
-PASS is signed off.
+faults were caught. `signoff/strongarm_core.toml` ended SIGNOFF PASS. On an 8-core machine about 2.7
+times slower a simulated cycle, the clean-clone run of commit ae0278a took 145 minutes and 51,265 CPU
+seconds, past CI's 120 minutes. Only a last line of SIGNOFF PASS is signed off.
 
 ## Tools
 
