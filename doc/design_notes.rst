@@ -1312,6 +1312,16 @@ deck, with the figures of d6f5375 (78.7 uW at tt, 45.8 calibration cycles, no id
 Ten steady cycles of the threshold bench's deck at tt from cycle 4 cost 64.7 CPU seconds there,
 6.5 a cycle, with 344 time points a cycle.
 
+The clean-clone ``.ci/run`` of commit 2ef186b (the channel bench's 40-minute time-out), with an empty
+HOME, on that same slower machine with nothing else running, exited 0 after 132 minutes and used
+49,108 CPU seconds (user and system, from ``/usr/bin/time``). ``signoff/doowell.toml`` ended SIGNOFF
+OPEN: its rows took 6,070 s of wall time, 27 of 30 passed, the three misses are the listed ones with
+d6f5375's figures, and its three faults were caught in 1,755 s. ``signoff/strongarm_core.toml`` ended
+SIGNOFF PASS. The results table regenerated from that run equals d6f5375's in every figure. On such a
+machine the run is still 12 minutes past CI's 120; the spec phase alone ends after about 100 minutes,
+since the strongarm bench's three runs of 21 to 25 minutes start last, 74 to 80 minutes in, behind
+the threshold bench's 90 samples.
+
 The clean-clone ``.ci/run`` of commit 3a34851, with the extracted core, trtol 1 and the read-by-read
 benches, used 20,217 CPU seconds (user and system, from ``/usr/bin/time`` around ``.ci/run``) in
 58 minutes on 8 cores, against the plan's 12,000. Nothing else ran on the machine. The previous
