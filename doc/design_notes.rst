@@ -1308,7 +1308,9 @@ a machine the run misses CI's 120 minutes whatever the time-out, so the remedy i
 (``cpu_budget``). The channel bench's time-out is now 40 minutes, so that the deck's rows give their
 figures on such a machine: ``signoff sim`` of the channel at tt, ss_cold and ff_hot side by side on
 that machine took 22 minutes of wall time and 3,795 CPU seconds for the three decks, about 1,260 a
-deck, with the figures of d6f5375 (78.7 uW at tt, 45.8 calibration cycles, no idle or wake alarms).
+deck, against 554 at tt in the table below, about 2.3 times as much, with the figures of d6f5375
+(extracted core, the other blocks from their schematics: 78.7 uW at tt, 45.8 calibration cycles, no
+idle or wake alarms).
 Ten steady cycles of the threshold bench's deck at tt from cycle 4 cost 64.7 CPU seconds there,
 6.5 a cycle, with 344 time points a cycle.
 

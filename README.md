@@ -120,10 +120,10 @@ The clean-clone run of commit d6f5375 with an empty HOME took 66 minutes on 8 co
 seconds (user and system), over the plan's budget of 12,000 (pending `cpu_budget`), and exited 0.
 Its `signoff run` of `signoff/doowell.toml` ended SIGNOFF OPEN: the three rows that missed
 (`threshold_sigma_b`, `guard_slope` and `trip_hysteresis`) are on the list, and its three planted
-faults were caught. `signoff/strongarm_core.toml` ended SIGNOFF PASS. On an 8-core machine about 2.7
-times slower a simulated cycle, the clean-clone run of commit 2ef186b took 132 minutes and 49,108 CPU
-seconds, past CI's 120 minutes, and exited 0 with the same verdicts and the same figures. Only a last line
-of SIGNOFF PASS is signed off.
+faults were caught. `signoff/strongarm_core.toml` ended SIGNOFF PASS. On an 8-core machine about 2.3
+times slower (a channel deck at tt took about 1,260 CPU seconds against 554), the clean-clone run of
+commit 2ef186b took 132 minutes and 49,108 CPU seconds, past CI's 120 minutes, and exited 0 with the
+same verdicts and the same figures. Only a last line of SIGNOFF PASS is signed off.
 
 ## Tools
 
