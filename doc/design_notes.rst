@@ -1323,6 +1323,11 @@ SIGNOFF PASS. The results table regenerated from that run equals d6f5375's in ev
 machine the run is still 12 minutes past CI's 120; the spec phase alone ends after about 100 minutes,
 since the strongarm bench's three runs of 21 to 25 minutes start last, 74 to 80 minutes in, behind
 the threshold bench's 90 samples.
+By bench, as the wall seconds of its one-thread runs in that run's folder (from each run folder's
+creation to its last file, so the channel includes its post-processing): threshold 23,753 over 90
+samples (budget 5,400), channel 5,371 over three decks (900), strongarm 4,244 (900), mdc 3,051
+(1,200), model 2,447 (1,200), picosecond 1,945 (1,200), convergence 1,927 (not in the plan), noise
+1,275, phases 457, flow 359, leakage 54 and logic 9 (1,200 together with reset and frontend).
 
 The clean-clone ``.ci/run`` of commit 3a34851, with the extracted core, trtol 1 and the read-by-read
 benches, used 20,217 CPU seconds (user and system, from ``/usr/bin/time`` around ``.ci/run``) in
