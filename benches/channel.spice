@@ -46,7 +46,18 @@ Xlal ALARM VDDF 0 load
 .control
 * One OpenMP thread: a second one took 1.8 times the CPU time and saved no wall time.
 set num_threads=1
+* A calibration error decides the run: it ends two cycles after CAL_ERR rises, and the post
+* reports the calibration alone. 1.3 V lies above an undriven bridge's half supply and below the
+* lowest supply; 5.6 us lies inside the last cycle of the schedule (tstop).
+stop when v(cal_err) > 1.3
 run
+let reached = time[length(time) - 1]
+if reached < 5.6e-6
+  let until = reached + 50e-9
+  delete all
+  stop when time > $&until
+  resume
+end
 set wr_singlescale
 set wr_vecnames
 wrdata channel.dat v(clk) v(rst_n) v(en) v(tripa) v(tripb) v(alarm) v(clr) v(cal_done) v(cal_err) v(well) v(xch.inw) v(xch.inr) i(vdd) v(trima4) v(trima3) v(trima2) v(trima1) v(trima0) v(trimb4) v(trimb3) v(trimb2) v(trimb1) v(trimb0)

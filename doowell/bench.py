@@ -163,12 +163,19 @@ class ChannelBench:
     def __init__(self, name, saves=("tripa", "tripb", "alarm", "well"), solver="klu"):
         self.env = environment()
         self.vdd = self.env["vdd"]
+        self.name = name
+        self.saves = saves
         os.chdir(self.env["dir"])
-        deck = self.env["dir"] / f"{name}.sp"
-        deck.write_text(deck_text(self.env, f"Doowell {name} bench", saves, solver))
         self.session = Session(self.env["dir"] / f"{name}.log")
-        self.session.load(deck)
+        self.load(name, solver)
         self.runs = 0
+
+    def load(self, name, solver):
+        """Writes the deck with a solver and loads it; the session then runs it, and every source
+        starts from the deck's own values."""
+        deck = self.env["dir"] / f"{name}.sp"
+        deck.write_text(deck_text(self.env, f"Doowell {name} bench", self.saves, solver))
+        self.session.load(deck)
 
     def alter(self, source, values):
         self.session.command(f"alter @{source} = [ " + " ".join(f"{value:.12g}" for value in values) + " ]")

@@ -59,6 +59,14 @@ def figures(columns, plan, vdd):
     for latch in "ab":
         out[f"code_{latch}"] = code_at(columns, latch, done + period, vdd) if done is not None else -1
 
+    # The deck ends a run two cycles after CAL_ERR rises, and such a run is read no further.
+    if time[-1] < plan["tstop"] - period:
+        if not level("v(cal_err)", time[-1]):
+            raise results.ResultError(f"the run ended at {time[-1]:.4g} s with CAL_ERR low")
+        out["cal_err"] = 1
+        out["works"] = 0
+        return out
+
     # IDLE
     idle_end = plan["tidle"] + IDLE_CYCLES * period
     trips = sum(int(decision_reads(columns, latch, plan["tidle"], idle_end, plan, vdd).sum()) for latch in "ab")
@@ -98,7 +106,10 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     columns = results.read_wrdata(directory / "channel.dat", VECTORS)
     # the schedule of the deck that ran, which a variant deck may have moved
-    for name, value in figures(columns, schedule(directory / "run.sp"), vdd).items():
+    out = figures(columns, schedule(directory / "run.sp"), vdd)
+    if "idle_alarms" not in out:
+        print("the run ended two cycles after a calibration error, so only the calibration is reported")
+    for name, value in out.items():
         print(f"{name} = {value:.6g}")
 
 

@@ -46,12 +46,16 @@ def resistor_noise_ratio(bench, resistance):
 
 
 def main():
-    bench = ChannelBench("noise", saves=("tripa", "tripb", "well", "xch.inw", "xch.inr"), solver="sparse")
+    bench = ChannelBench("noise", saves=("tripa", "tripb", "well", "xch.inw", "xch.inr"))
     gain = follower_gain(bench)
     resistance = bench.well_resistance()
     low = trip_point(bench, resistance, LOW_CODE, LOW_CODE + GUARD, 0.0, 16.0)
     high = trip_point(bench, resistance, LOW_CODE + GUARD, LOW_CODE + GUARD, GUARD * 6.5, 16.0)
     guard_mv = high - low
+    # .noise needs ngspice's default solver, so the transients above run with KLU and the noise on
+    # a copy of the deck without it, at the same codes and an idle well
+    bench.load("noise_sparse", "sparse")
+    bench.set_codes(LOW_CODE + GUARD, LOW_CODE + GUARD)
     bench.set_well()
     bench.session.command("delete all")  # the deck's .save list leaves .noise nothing to write
     output_rms = total(bench, "noise v(xch.inw,xch.inr) vddf dec 20 1k 10g")

@@ -125,3 +125,20 @@ def test_missing_waveform_fails(tmp_path):
 def test_clear_low_in_reset_fails():
     dead = scenario(**{"v(clr)": ([PLAN["trel"] + 45.3 * T, PLAN["tenlow"] + 0.5 * T, PLAN["tenhigh"] + 8.2 * T], 0)})
     assert channel.figures(dead, PLAN, VDD)["works"] == 0
+
+
+def test_a_run_ended_at_a_calibration_error():
+    error_at = PLAN["trel"] + 45.3 * T
+    columns = scenario(**{"v(cal_err)": ([error_at], 0)})
+    kept = columns["time"] <= error_at + 2 * T
+    out = channel.figures({name: value[kept] for name, value in columns.items()}, PLAN, VDD)
+    assert (out["works"], out["cal_err"]) == (0, 1)
+    assert out["cal_cycles"] == pytest.approx(45.3, abs=0.01)
+    assert "idle_alarms" not in out and "power_uw" not in out
+
+
+def test_a_run_ended_early_without_an_error_fails():
+    columns = scenario()
+    kept = columns["time"] <= PLAN["trel"] + 47.3 * T
+    with pytest.raises(ResultError):
+        channel.figures({name: value[kept] for name, value in columns.items()}, PLAN, VDD)
