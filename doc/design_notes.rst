@@ -325,8 +325,10 @@ Simulation time
 - Reloading the deck for each run cost about 1.7 s of parsing. Sources are altered in place,
   and every run starts from the operating point.
 - KLU and device bypass cut a cycle of the first cut from 1.18 s to 0.65 s of CPU at tt with the
-  same figures in the channel bench, so every transient bench uses both. The noise bench keeps the
-  default solver, since KLU breaks .noise.
+  same figures in the channel bench, so every transient bench uses both. The noise bench runs its
+  transients with both too, and then loads a copy of its deck with the default solver for .noise,
+  since KLU breaks .noise. At tt this gave a guard ratio of 150.04 against 150.035 with the default
+  solver throughout (``signoff sim`` of the noise bench at commit 7eb9ca9).
 - Codes held by PULSE sources with edges every period put breakpoints into every cycle. Held codes
   now have their edges past the run.
 - One switch for each binary group instead of one for each unit cut a steady run from 4.75 to
@@ -726,6 +728,16 @@ the core a load that no longer depends on the last decision, since both outputs 
 decision high. We estimate about 0.8 uW a latch for the two inverters of each output, which the
 1.3 uW of power margin at tt cannot carry without a saving elsewhere (DR-36), so it is not
 made yet.
+
+The reading also depends on what the latch did before it. A probe bench, not kept, read the
+neighbour and hysteresis figures at the final code right after the trim search, from a ramp of
+1 mV a cycle at that code, in place of after the strongarm bench's sweep of 26 codes (``signoff
+sim`` at tt, ss_cold and ff_hot, extracted core, the options above, during work on commit 7eb9ca9).
+It read a neighbour move of 1.25, 0.29 and 1.88 mV against the strongarm bench's 1.25, 0.27 and
+1.88 (clean-clone CI of 2ef186b), but a hysteresis of 0.19, 0.05 and 0.28 mV against 0.21, 0.07
+and 0.52. At ff_hot the sweep's codes before the reads thus move the hysteresis by a quarter of a
+millivolt, half the limit. The strongarm bench keeps the reads after its sweep, the harder case,
+and ``trip_hysteresis`` stays open at ff_hot.
 
 Schematic core against extracted core
 -------------------------------------
