@@ -1341,6 +1341,25 @@ samples (budget 5,400), channel 5,371 over three decks (900), strongarm 4,244 (9
 (1,200), model 2,447 (1,200), picosecond 1,945 (1,200), convergence 1,927 (not in the plan), noise
 1,275, phases 457, flow 359, leakage 54 and logic 9 (1,200 together with reset and frontend).
 
+In that run the faults took 29 minutes with most cores idle. Each fault's run gets two of the eight
+cores, so the sampler fault ran the model bench at three corners in two rounds of about 15 minutes,
+and the well-switch fault ran the whole channel deck for 24 minutes, although its calibration had
+ended in error after 46 cycles. Since commit 7eb9ca9 the channel deck ends two cycles after CAL_ERR
+rises, and its post-processing then reports the calibration alone with ``works = 0``. A run whose
+calibration succeeds is unchanged: ``signoff sim`` of the channel at tt, and the faults' clean run
+at ss_cold, gave the earlier figures digit for digit. The sampler fault now reads the project row
+``model_min_detect_typical``, the model's figure at tt beside ``model_min_detect`` at every corner,
+and fails it at 62.2 uA against 40 in one model run. The noise bench runs its transients with KLU
+(Simulation time). The clean-clone ``.ci/run`` of 7eb9ca9, on the same slower machine with nothing
+else running, exited 0 after 118.5 minutes and used 45,981 CPU seconds. Its rows took 6,213 s of
+wall time, against 6,070 for 2ef186b, and its faults 817 s, against 1,755. The figures equal
+2ef186b's except the noise guard at ss_cold, 164.7 against 167.6: under KLU the guard between the
+bisected trip points read 56.5 mV against 57.5, one step of the bisection. By bench, in wall seconds of one-thread runs: threshold
+24,005, channel 4,921, strongarm 4,461, mdc 3,112, model 2,359, convergence 2,025, picosecond 1,889,
+noise 966 (1,275 before), phases 492, flow 331 and leakage 59. The rows end with the strongarm
+bench's three runs of about 25 minutes, which start 72 to 79 minutes in. The run is thus under CI's
+120 minutes on this machine by 1.5 minutes, and would not be on one a few percent slower.
+
 The clean-clone ``.ci/run`` of commit 3a34851, with the extracted core, trtol 1 and the read-by-read
 benches, used 20,217 CPU seconds (user and system, from ``/usr/bin/time`` around ``.ci/run``) in
 58 minutes on 8 cores, against the plan's 12,000. Nothing else ran on the machine. The previous

@@ -377,3 +377,13 @@ it. Where no bench covers a finding yet, the table says so and the open item is 
      - misleads an integrator
      - Both stated; at the transistors' worst phase the model reads 10.8 to 12.9% low.
      - none (documents)
+   * - R4-3
+     - On an 8-core machine about 2.3 times slower a cycle, the clean-clone CI took 132 minutes.
+       Its faults took 29 of them with most cores idle: the sampler fault ran the model bench at
+       three corners on two cores, and the channel deck ran on for 24 minutes after a failed
+       calibration.
+     - CI past its 120 minutes
+     - The channel deck ends two cycles after CAL_ERR rises; the sampler fault reads
+       ``model_min_detect_typical``, the model's figure at tt; the noise bench's transients use
+       KLU. The run took 118.5 minutes; the CPU budget stays open.
+     - clean-clone ``.ci/run`` of 7eb9ca9 (design notes, CPU time per bench); ``cpu_budget``
