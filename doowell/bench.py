@@ -163,7 +163,6 @@ class ChannelBench:
     def __init__(self, name, saves=("tripa", "tripb", "alarm", "well"), solver="klu"):
         self.env = environment()
         self.vdd = self.env["vdd"]
-        self.name = name
         self.saves = saves
         os.chdir(self.env["dir"])
         self.session = Session(self.env["dir"] / f"{name}.log")
