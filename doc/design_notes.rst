@@ -328,7 +328,7 @@ Simulation time
   same figures in the channel bench, so every transient bench uses both. The noise bench runs its
   transients with both too, and then loads a copy of its deck with the default solver for .noise,
   since KLU breaks .noise. At tt this gave a guard ratio of 150.04 against 150.035 with the default
-  solver throughout (``signoff sim`` of the noise bench at commit 7eb9ca9).
+  solver throughout (``signoff sim`` of the noise bench at commit 7eb9ca9, extracted core).
 - Codes held by PULSE sources with edges every period put breakpoints into every cycle. Held codes
   now have their edges past the run.
 - One switch for each binary group instead of one for each unit cut a steady run from 4.75 to
@@ -1352,13 +1352,16 @@ at ss_cold, gave the earlier figures digit for digit. The sampler fault now read
 and fails it at 62.2 uA against 40 in one model run. The noise bench runs its transients with KLU
 (Simulation time). The clean-clone ``.ci/run`` of 7eb9ca9, on the same slower machine with nothing
 else running, exited 0 after 118.5 minutes and used 45,981 CPU seconds. Its rows took 6,213 s of
-wall time, against 6,070 for 2ef186b, and its faults 817 s, against 1,755. The figures equal
-2ef186b's except the noise guard at ss_cold, 164.7 against 167.6: under KLU the guard between the
-bisected trip points read 56.5 mV against 57.5, one step of the bisection. By bench, in wall seconds of one-thread runs: threshold
-24,005, channel 4,921, strongarm 4,461, mdc 3,112, model 2,359, convergence 2,025, picosecond 1,889,
-noise 966 (1,275 before), phases 492, flow 331 and leakage 59. The rows end with the strongarm
-bench's three runs of about 25 minutes, which start 72 to 79 minutes in. The run is thus under CI's
-120 minutes on this machine by 1.5 minutes, and would not be on one a few percent slower.
+wall time, against 6,070 for 2ef186b, and its faults 817 s, against 1,755. The figures (extracted
+core, the other blocks from their schematics) equal 2ef186b's except the noise guard at ss_cold,
+164.7 against 167.6: under KLU the guard between the bisected trip points read 56.5 mV against 57.5,
+one step of the bisection. By bench, in wall seconds of one-thread runs against the plan's budgets:
+threshold 24,005 (5,400), channel 4,921 (900), strongarm 4,461 (900), mdc 3,112 (1,200), model 2,359
+(1,200), picosecond 1,889 (1,200), convergence 2,025 (not in the plan), and noise 966 (1,275
+before), phases 492, flow 331, leakage 59 and logic 8 (1,200 together with reset and frontend). The
+rows end with the strongarm bench's three runs of about 25 minutes, which start 72 to 79 minutes in.
+The run is thus under CI's 120 minutes on this machine by 1.5 minutes, and would not be on one a few
+percent slower.
 
 The clean-clone ``.ci/run`` of commit 3a34851, with the extracted core, trtol 1 and the read-by-read
 benches, used 20,217 CPU seconds (user and system, from ``/usr/bin/time`` around ``.ci/run``) in
